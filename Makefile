@@ -1,0 +1,44 @@
+# Tomlux column readout
+
+CELLS := pixel row_driver column_load column_bias dds
+CONFIG := signoff/tomlux.toml
+CORNER ?= tt
+BENCHES := transfer noise offset wake power loop frame readout
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl check test signoff clean $(BENCHES)
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell as a subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "error: $@ has no subcircuit $*"; rm -f $@; exit 1; }
+
+rtl: build/sequencer.vvp
+
+build/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# Run one bench at one corner
+$(BENCHES): all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: all test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+Tomlux offset: OUT after a real 1 ms of dark charge and leakage
+
+.param row_start=1u row_period=1000u
+
+.include spice/tomlux_column.spice
+.include bench/column_fixture.spice
+.include bench/row_controls.spice
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vphoto photo 0 0.5
+
+.control
+save out
+tran 100n 1005.8u
+meas tran out_held find v(out) at=1005.5u
+let dds_offset_mv = 1000*out_held
+echo "dds_offset_mv = $&dds_offset_mv"
+.endc
+.end

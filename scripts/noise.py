@@ -1,0 +1,178 @@
+"""Read-noise estimate of the column, in electrons at the photodiode.
+
+The estimate adds four terms in power. The chain terms come from the .noise
+spectrum of the column line with the reset device off: the difference of two
+samples 1 ms apart weights the spectrum by 4 sin^2(pi f T), which is the
+flicker term below 20 kHz and twice the integrated noise above it. The reset
+term is k kT Cfb for each of the two releases that a read contains, with
+k = 1 + tau_loop / tau_freeze and tau_freeze the value of R(M4) Cfb at which it
+grows faster than 1 ns per ns. The hold term is kT/C of the three switch
+openings on the 1 pF hold capacitors. Every term is referred to the photodiode
+through the feedback capacitance fitted from the bench's own AC run.
+"""
+
+import re
+import sys
+
+import numpy as np
+
+from loop import loop_from_integrator, phase_margin, read_ac
+from waveform import MeasurementError, read_table, report, run
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+FRAME_S = 1e-3
+SPLIT_HZ = 20e3
+HOLD_EVENTS = 3
+HOLD_CAPACITANCE = 1e-12
+GROUPS = {"pixel": "xpixel0", "load": "xload", "bias": "xbias", "dds": "xdds"}
+
+
+def read_raw_ascii(path):
+    """Vectors of an ngspice ASCII rawfile with one real plot."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise MeasurementError(f"{path} is not an ngspice ASCII rawfile") from error
+    names = [lines[start + index].split()[1] for index in range(count)]
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError as error:
+            raise MeasurementError(f"{path}: bad value line '{line}'") from error
+    if len(numbers) != count * points:
+        raise MeasurementError(f"{path}: {len(numbers)} values, expected {count * points}")
+    table = np.array(numbers).reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def device_totals(vectors):
+    """Each device's total output noise density, without its mechanism entries."""
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    parents = set(names)
+    totals = {}
+    for name in names:
+        if any(name.startswith(other + "_") for other in parents if other != name):
+            continue
+        totals[name] = vectors[name]
+    if not totals:
+        raise MeasurementError("the noise spectra hold no device contributions")
+    return totals
+
+
+def weighted_power(frequency, density):
+    """Variance of the difference of two samples FRAME_S apart, split at SPLIT_HZ."""
+    power = density**2
+    fine = np.arange(frequency[0], min(SPLIT_HZ, frequency[-1]), 1.0)
+    interpolated = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(np.maximum(power, 1e-300))))
+    low = np.trapezoid(interpolated * 4 * np.sin(np.pi * fine * FRAME_S) ** 2, fine)
+    above = frequency >= SPLIT_HZ
+    high = 2 * np.trapezoid(power[above], frequency[above])
+    return low, high
+
+
+def freeze_time_constant(time, level, ladder_levels, conductance, capacitance):
+    """R(M4) Cfb at the moment it starts to grow faster than real time."""
+    order = np.argsort(ladder_levels)
+    levels, values = np.asarray(ladder_levels)[order], np.asarray(conductance)[order]
+    usable = values > 0
+    if usable.sum() < 3:
+        raise MeasurementError("fewer than three RST levels give a positive M4 conductance")
+    levels, values = levels[usable], values[usable]
+    if np.any(np.diff(np.log(values)) <= 0):
+        raise MeasurementError("M4 conductance does not rise with RST")
+    start = int(np.argmax(level))
+    time, level = time[start:], level[start:]
+    inside = (level >= levels[0]) & (level <= levels[-1])
+    if inside.sum() < 3:
+        raise MeasurementError("the release does not pass through the RST ladder")
+    time, level = time[inside], level[inside]
+    tau = capacitance / np.exp(np.interp(level, levels, np.log(values)))
+    growth = np.gradient(tau, time)
+    frozen = np.nonzero(growth >= 1)[0]
+    if frozen.size == 0:
+        raise MeasurementError("R(M4) Cfb never grows faster than real time along the ladder")
+    return float(tau[frozen[0]])
+
+
+def estimate(spectra, loop_response, ladder, release, temperature_c):
+    """Every noise term in electrons, and the quantities behind them."""
+    kelvin = temperature_c + 273.15
+    kt = BOLTZMANN * kelvin
+    frequency_ac, response = loop_response
+    admittance = 1 / response[0]
+    cfb = admittance.imag / (2 * np.pi * frequency_ac[0])
+    margin, unity = phase_margin(frequency_ac, loop_from_integrator(frequency_ac, response))
+    tau_loop = 1 / (2 * np.pi * unity)
+
+    frequency = spectra["frequency"]
+    low, high = weighted_power(frequency, spectra["onoise_spectrum"])
+    to_electrons = cfb / ELECTRON
+    figures = {
+        "chain_flicker_e": np.sqrt(low) * to_electrons,
+        "chain_white_e": np.sqrt(high) * to_electrons,
+    }
+
+    groups = {name: 0.0 for name in list(GROUPS) + ["other"]}
+    for name, density in device_totals(spectra).items():
+        group = next((key for key, tag in GROUPS.items() if tag in name.lower()), "other")
+        groups[group] += sum(weighted_power(frequency, density))
+    for group, power in groups.items():
+        figures[f"chain_{group}_e"] = np.sqrt(power) * to_electrons
+
+    levels = [level for level, _ in ladder]
+    conductance = [(1 / response_at[0]).real for _, (_, response_at) in ladder]
+    tau_freeze = freeze_time_constant(release[0], release[1], levels, conductance, cfb)
+    factor = 1 + tau_loop / tau_freeze
+    figures["reset_e"] = np.sqrt(2 * factor * kt * cfb) / ELECTRON
+    figures["hold_e"] = np.sqrt(HOLD_EVENTS * kt / HOLD_CAPACITANCE) * to_electrons
+
+    terms = ["reset_e", "chain_white_e", "chain_flicker_e", "hold_e"]
+    figures["read_noise_e"] = np.sqrt(sum(figures[term] ** 2 for term in terms))
+    figures.update({
+        "reset_factor": factor,
+        "tau_loop_ns": tau_loop * 1e9,
+        "tau_freeze_ns": tau_freeze * 1e9,
+        "cfb_ff": cfb * 1e15,
+        "gain_col_uv_per_e": ELECTRON / cfb * 1e6,
+        "ctia_pm_readout_deg": margin,
+    })
+    return figures
+
+
+def main(arguments):
+    if len(arguments) < 6:
+        raise MeasurementError("usage: noise.py TEMP_C SPECTRA_RAW RELEASE LADDER_OFF LADDER_LEVEL ...")
+    temperature = float(arguments[0])
+    spectra = read_raw_ascii(arguments[1])
+    if "frequency" not in spectra or "onoise_spectrum" not in spectra:
+        raise MeasurementError(f"{arguments[1]} holds no noise spectrum")
+    release_table = read_table(arguments[2], 2)
+    loop_response = read_ac(arguments[3])
+    ladder = []
+    for path in arguments[4:]:
+        match = re.search(r"ladder_([0-9.]+)\.txt$", path)
+        if not match:
+            raise MeasurementError(f"{path}: ladder files are named ladder_LEVEL.txt")
+        ladder.append((float(match.group(1)), read_ac(path)))
+    print("noise: estimate from .noise of the chain plus reset and hold kT/C added analytically", file=sys.stderr)
+    figures = estimate(spectra, loop_response, ladder, (release_table[:, 0], release_table[:, 1]), temperature)
+    for term in ["reset_e", "chain_white_e", "chain_flicker_e", "hold_e"]:
+        print(f"noise: {term} {figures[term]:.1f} e-", file=sys.stderr)
+    report(figures)
+
+
+if __name__ == "__main__":
+    run(main)

@@ -1,0 +1,214 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=IBIAS}
+C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=WAKE}
+C {devices/iopin.sym} -400 -520 0 0 {name=p3 lab=VBP}
+C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=VCP}
+C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=VCN}
+C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=VBD}
+C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=VCD}
+C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=VBR}
+C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=VREF}
+C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=VDDA}
+C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNW L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=wake_b}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=WAKE}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {wake_b inverter} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPW L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDDA}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=WAKE}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=wake_b}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VDDA}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=RB L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=IBIAS}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=VBD}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=VSS}
+T {RB: isolates the pin, so VBD is the exact gate-drain voltage} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNR L=2 W=2 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l12 lab=VBD}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l13 lab=VBD}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l15 lab=VSS}
+T {MNR: VBD reference, 5 units of W=2 L=2 at 1 uA each} 940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNPI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l16 lab=IBIAS}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l17 lab=wake_b}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l19 lab=VSS}
+T {parks the IBIAS pin} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MNPD L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l20 lab=VBD}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l21 lab=wake_b}
+C {devices/lab_pin.sym} 1520 30 0 0 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l23 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNM L=2 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l24 lab=VBP}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l25 lab=VBD}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l27 lab=VSS}
+T {MNM: 4 uA into the VBP master} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MPM L=1 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 270 0 0 {name=l28 lab=VDDA}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l29 lab=VBP}
+C {devices/lab_pin.sym} 320 330 0 0 {name=l30 lab=VBP}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l31 lab=VDDA}
+T {MPM: VBP master, 2 load units, mirror ratio 10} 340 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MPPB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l32 lab=VDDA}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l33 lab=WAKE}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l34 lab=VBP}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l35 lab=VDDA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=CPB model=cap_mim_m3_1 W=20.3 L=20.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 270 0 0 {name=l36 lab=share_bp}
+C {devices/lab_pin.sym} 900 330 0 0 {name=l37 lab=VSS}
+T {CPB: 0.84 pF, lands VBP below its final value at WAKE and then filters it} 940 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MNSB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l38 lab=VBP}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l39 lab=WAKE}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l40 lab=share_bp}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l41 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MNDB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 270 0 0 {name=l42 lab=share_bp}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l43 lab=wake_b}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l45 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNC L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l46 lab=VCP}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l47 lab=VBD}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l48 lab=VSS}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l49 lab=VSS}
+T {MNC: 2 uA} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MPCP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l50 lab=VDDA}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l51 lab=VCP}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l52 lab=VCP}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l53 lab=VDDA}
+T {MPCP: dense diode, leaves MPS about 0.15 V of drain-source} 340 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPPC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l54 lab=VDDA}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l55 lab=WAKE}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l56 lab=VCP}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l57 lab=VDDA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CPC model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 570 0 0 {name=l58 lab=share_cp}
+C {devices/lab_pin.sym} 900 630 0 0 {name=l59 lab=VSS}
+T {CPC: 0.9 pF, lands VCP low at WAKE, where MPCP pulls it up fast} 940 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNSC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l60 lab=VCP}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l61 lab=WAKE}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l62 lab=share_cp}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l63 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNDC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l64 lab=share_cp}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l65 lab=wake_b}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l67 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPN L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l68 lab=VDDA}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l69 lab=VBP}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l70 lab=VCN}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l71 lab=VDDA}
+T {MPN: 2 uA} 40 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=MNN L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 870 0 0 {name=l72 lab=VCN}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l73 lab=VCN}
+C {devices/lab_pin.sym} 320 930 0 0 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 320 900 0 0 {name=l75 lab=VSS}
+T {MNN: long lvt diode, VCN about 0.23 V above M2's VGS} 340 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MNPN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 870 0 0 {name=l76 lab=VCN}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l77 lab=wake_b}
+C {devices/lab_pin.sym} 620 930 0 0 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 620 900 0 0 {name=l79 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=CPN model=cap_mim_m3_1 W=12.8 L=12.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 870 0 0 {name=l80 lab=share_cn}
+C {devices/lab_pin.sym} 900 930 0 0 {name=l81 lab=VSS}
+T {CPN: 0.34 pF from VDDA, lands VCN above its final value at WAKE, where MNN pulls it down fast} 940 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MPSN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l82 lab=share_cn}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l83 lab=wake_b}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l84 lab=VCN}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l85 lab=VDDA}
+T {MPSN: L=0.5, it holds off 1.9 V in power-down} 1240 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 900 0 0 {name=MPDN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 870 0 0 {name=l86 lab=VDDA}
+C {devices/lab_pin.sym} 1480 900 0 0 {name=l87 lab=WAKE}
+C {devices/lab_pin.sym} 1520 930 0 0 {name=l88 lab=share_cn}
+C {devices/lab_pin.sym} 1520 900 0 0 {name=l89 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPD L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l90 lab=VDDA}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l91 lab=VBP}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l92 lab=VCD}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l93 lab=VDDA}
+T {MPD: 1 uA} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MND L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1170 0 0 {name=l94 lab=VCD}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l95 lab=VCD}
+C {devices/lab_pin.sym} 320 1230 0 0 {name=l96 lab=VSS}
+C {devices/lab_pin.sym} 320 1200 0 0 {name=l97 lab=VSS}
+T {MND: VCD definition, W=0.5 L=2 at 1 uA} 340 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MNPC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1170 0 0 {name=l98 lab=VCD}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l99 lab=wake_b}
+C {devices/lab_pin.sym} 620 1230 0 0 {name=l100 lab=VSS}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l101 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MPR L=8.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1170 0 0 {name=l102 lab=VDDA}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=l103 lab=VBP}
+C {devices/lab_pin.sym} 920 1230 0 0 {name=l104 lab=VBR}
+C {devices/lab_pin.sym} 920 1200 0 0 {name=l105 lab=VDDA}
+T {MPR: 100 nA} 940 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNBR L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l106 lab=VBR}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l107 lab=VBR}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l108 lab=VSS}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l109 lab=VSS}
+T {MNBR: VBR definition, W=1 L=4 at 100 nA} 1240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=MNPR L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1170 0 0 {name=l110 lab=VBR}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=l111 lab=wake_b}
+C {devices/lab_pin.sym} 1520 1230 0 0 {name=l112 lab=VSS}
+C {devices/lab_pin.sym} 1520 1200 0 0 {name=l113 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MPF L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l114 lab=VDDA}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l115 lab=VBP}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l116 lab=VREF}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l117 lab=VDDA}
+T {MPF: 1 uA, fast enough to settle VREF on 2 pF} 40 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1500 0 0 {name=MNF L=2 W=8 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 1470 0 0 {name=l118 lab=VREF}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l119 lab=VREF}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l120 lab=VSS}
+C {devices/lab_pin.sym} 320 1500 0 0 {name=l121 lab=VSS}
+T {MNF: 160 um2 for about 1 mV sigma, 0.35 V at 1 uA} 340 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=CF model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1470 0 0 {name=l122 lab=VREF}
+C {devices/lab_pin.sym} 600 1530 0 0 {name=l123 lab=VSS}
+T {CF: 2 pF decoupling} 640 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MNPF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 1470 0 0 {name=l124 lab=VREF}
+C {devices/lab_pin.sym} 880 1500 0 0 {name=l125 lab=wake_b}
+C {devices/lab_pin.sym} 920 1530 0 0 {name=l126 lab=VSS}
+C {devices/lab_pin.sym} 920 1500 0 0 {name=l127 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CPF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1470 0 0 {name=l128 lab=share_rf}
+C {devices/lab_pin.sym} 1200 1530 0 0 {name=l129 lab=VSS}
+T {CPF: 0.8 pF from VDDA, lands VREF near its final value at WAKE} 1240 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=MPSF L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1470 0 0 {name=l130 lab=share_rf}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l131 lab=wake_b}
+C {devices/lab_pin.sym} 1520 1530 0 0 {name=l132 lab=VREF}
+C {devices/lab_pin.sym} 1520 1500 0 0 {name=l133 lab=VDDA}
+T {MPSF: L=0.5, it holds off 1.9 V in power-down} 1540 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPDF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l134 lab=VDDA}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l135 lab=WAKE}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l136 lab=share_rf}
+C {devices/lab_pin.sym} 20 1800 0 0 {name=l137 lab=VDDA}

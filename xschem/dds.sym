@@ -1,0 +1,48 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 240 {}
+L 4 80 240 -80 240 {}
+L 4 -80 240 -80 -20 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=COL dir=inout}
+L 4 -100 0 -80 0 {}
+T {COL} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=SHS dir=inout}
+L 4 -100 20 -80 20 {}
+T {SHS} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=SHR dir=inout}
+L 4 -100 40 -80 40 {}
+T {SHR} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=HOLD dir=inout}
+L 4 -100 60 -80 60 {}
+T {HOLD} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=WAKE dir=inout}
+L 4 -100 80 -80 80 {}
+T {WAKE} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=VBD dir=inout}
+L 4 -100 100 -80 100 {}
+T {VBD} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VCD dir=inout}
+L 4 -100 120 -80 120 {}
+T {VCD} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=VREF dir=inout}
+L 4 -100 140 -80 140 {}
+T {VREF} -75 134 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=inout}
+L 4 80 0 100 0 {}
+T {OUT} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=VDDA dir=inout}
+L 4 80 20 100 20 {}
+T {VDDA} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
+L 4 80 40 100 40 {}
+T {VSS} 75 34 0 1 0.2 0.2 {}
+T {@symname} -30 -40 0 0 0.3 0.3 {}
+T {@name} -30 245 0 0 0.3 0.3 {}
