@@ -22,11 +22,17 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "error: $@ has no subcircuit $*"; rm -f $@; exit 1; }
 
-rtl: build/sequencer.vvp
+rtl: build/sequencer.vvp build/sequencer_frame.vec
 
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# Record the sequencer's row-0 controls over two frames for the frame bench
+build/sequencer_frame.vec: rtl/sequencer.sv bench/sequencer_playback.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o build/sequencer_playback.vvp $^
+	vvp -n build/sequencer_playback.vvp +out=$@
 
 # Run one bench at one corner
 $(BENCHES): all

@@ -1,20 +1,15 @@
 Tomlux frame: two 1 ms frames, dark then 3 pA, run by the sequencer
 
-* sequencer RTL in Icarus, clocked by a digital 20 MHz source
-.model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
-.model clock_model d_osc cntl_array=[-1 1] freq_array=[20Meg 20Meg]
-.model input_bridge adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
+* The sequencer RTL runs in Icarus at build time and its row-0 controls play
+* back here through a digital source. Its only inputs are the clock and reset,
+* so the playback is exactly what a co-simulation would apply; d_cosim was
+* dropped because it cannot follow the analog solver back after a rejected
+* step and prints an error each time.
+.model playback d_source input_file="$ROOT/build/sequencer_frame.vec"
 .model output_bridge dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 .model bias_bridge dac_bridge out_low=0 out_high={vddd} t_rise=20n t_fall=20n
 
-aclock 0 clk clock_model
-vreset reset_n_drive 0 pwl(0 0 40n 0 41n {vddd})
-areset [reset_n_drive] [reset_n] input_bridge
-asequencer [clk reset_n] [wake_d tx_d shs_d shr_d hold_d
-+ sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16
-+ sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
-+ rst31 rst30 rst29 rst28 rst27 rst26 rst25 rst24 rst23 rst22 rst21 rst20 rst19 rst18 rst17 rst16
-+ rst15 rst14 rst13 rst12 rst11 rst10 rst9 rst8 rst7 rst6 rst5 rst4 rst3 rst2 rst1 rst0] sequencer_model
+aplayback [wake_d tx_d shs_d shr_d hold_d sel0 rst0] playback
 acontrols [wake_d tx_d shs_d shr_d hold_d sel0 rst0]
 + [wake_drive tx_drive shs_drive shr_drive hold_drive sel_drive rst_drive] output_bridge
 abias [wake_d] [bias_enable] bias_bridge

@@ -17,11 +17,16 @@ vshr shr_drive 0 {vddd}
 vhold hold_drive 0 0
 vrst rst_drive 0 0
 
+* reset line of row 0, forced over its driver for the ladder through the release
+vreset_line xcol.rst0 0 dc 0
+
 * photocurrent with the AC stimulus
 vphoto photo 0 dc 0.5 ac 1
 
-* Hold the column line at a set offset from the photodiode node at DC only, so
-* the island and the DDS input have an operating point; 1 GH is open above 1 Hz.
+* Hold the column line at a set offset from the photodiode node and the DDS
+* input at OUT, at DC only, so the islands have an operating point. An inductor
+* is stiff at DC, where M4's leakage would outweigh any resistor, and 1 GH is
+* open from 1 kHz up.
 lcolumn xcol.col column_shifted 1e9
 vshift column_shifted pd0 dc 0
 ldds xcol.xdds.x out 1e9
@@ -29,28 +34,30 @@ ldds xcol.xdds.x out 1e9
 .control
 op
 let supply = v(vddd)
+set supply_level = "$&supply"
 
 * CTIA at the bottom of the swing
 ac dec 20 1k 10g
 wrdata ctia_bottom.txt v(xcol.col)
 
-* CTIA at the top of the swing
-alter vshift dc = 1.2
+* CTIA at the top of the linear range: 400 mV of signal over the dark level
+alter vshift dc = 0.6
 ac dec 20 1k 10g
 wrdata ctia_top.txt v(xcol.col)
 
 * CTIA along the release of RST, M4 partly on
 alter vshift dc = 0
-foreach level 0.6 0.7 0.8 0.9 1.0 1.1
-  alter vrst dc = $level
+foreach level 0.9 1.0 1.1 1.2 1.3 1.4
+  alter vreset_line dc = $level
   ac dec 20 1k 10g
-  wrdata release_$level.txt v(xcol.col)
+  set file = release_$level
+  wrdata {$file}.txt v(xcol.col)
 end
 
 * DDS in hold with S1 closed, driving 500 fF
-alter vrst dc = 0
+alter vreset_line dc = 0
 alter vshs dc = 0
-alter vhold dc = $&supply
+alter vhold dc = $supply_level
 ac dec 20 1k 10g
 let dds_gain = v(out)/v(xcol.col)
 wrdata dds_hold.txt dds_gain

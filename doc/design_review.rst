@@ -63,8 +63,9 @@ now, or what it still waits for. Figures live in the README's results table.
        erasing every pixel at the next wake.
      - Blocks every frame at ff_hot
      - The row driver clamps RST and SEL to VSS while WAKE is low.
-     - Row driver in power-down for 1 ms at ff_hot kept RST under 4 uV (block
-       run, outside CI). ``frame`` reads a dark frame at tt.
+     - Row driver alone in power-down for 1 ms at ff_hot, inputs high and then
+       low, kept RST and SEL under 2 nV and drew 16 pA from VDDD (block run,
+       outside CI). ``frame`` reads a dark frame at tt.
    * - R7
      - Bias pin cut off while the bench source still drives it.
      - Blocks powerdown_current, wake_settling
@@ -124,7 +125,7 @@ now, or what it still waits for. Figures live in the README's results table.
      - The column load parks the column line at VDDA whenever TX is low, not
        only in power-down.
      - ``offset`` bench runs the parked column. A dark run with the other rows'
-       reads waits for the corners work.
+       reads is not built yet and is listed as pending.
    * - S2
      - The power-down figure left out VDDD of the 32 row drivers.
      - Blocks powerdown_current

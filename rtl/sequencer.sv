@@ -18,22 +18,28 @@ module sequencer #(
     output logic [ROWS-1:0] rst
 );
 
+    localparam int FRAME_BITS = $clog2(FRAME_CYCLES);
+    localparam int PHASE_BITS = $clog2(ROW_CYCLES);
+    localparam int ROW_BITS   = $clog2(ROWS);
+
     // Row phase, in clock cycles from WAKE rising
-    localparam int TX_ON     = 2;
-    localparam int SHS_OFF   = 20;
-    localparam int HOLD_ON   = 21;
-    localparam int RST_ON    = 22;
-    localparam int RST_OFF   = 26;
-    localparam int SHR_OFF   = 60;
-    localparam int SELECT_OFF = 62;
-    localparam int WAKE_OFF  = 96;
+    localparam logic [PHASE_BITS-1:0] TX_ON      = PHASE_BITS'(2);
+    localparam logic [PHASE_BITS-1:0] SHS_OFF    = PHASE_BITS'(20);
+    localparam logic [PHASE_BITS-1:0] HOLD_ON    = PHASE_BITS'(21);
+    localparam logic [PHASE_BITS-1:0] RST_ON     = PHASE_BITS'(22);
+    localparam logic [PHASE_BITS-1:0] RST_OFF    = PHASE_BITS'(26);
+    localparam logic [PHASE_BITS-1:0] SHR_OFF    = PHASE_BITS'(60);
+    localparam logic [PHASE_BITS-1:0] SELECT_OFF = PHASE_BITS'(62);
+    localparam logic [PHASE_BITS-1:0] WAKE_OFF   = PHASE_BITS'(96);
+    localparam logic [PHASE_BITS-1:0] PHASE_LAST = PHASE_BITS'(ROW_CYCLES - 1);
 
-    localparam int ACTIVE_CYCLES = ROWS * ROW_CYCLES;
+    localparam logic [FRAME_BITS-1:0] FRAME_LAST    = FRAME_BITS'(FRAME_CYCLES - 1);
+    localparam logic [FRAME_BITS-1:0] ACTIVE_CYCLES = FRAME_BITS'(ROWS * ROW_CYCLES);
 
-    logic [$clog2(FRAME_CYCLES)-1:0] frame_cycle;
-    logic [$clog2(ROW_CYCLES)-1:0]   phase;
-    logic [$clog2(ROWS)-1:0]         row;
-    logic                            active;
+    logic [FRAME_BITS-1:0] frame_cycle;
+    logic [PHASE_BITS-1:0] phase;
+    logic [ROW_BITS-1:0]   row;
+    logic                  active;
 
     // Count cycles in the frame and in the row
     always_ff @(posedge clk or negedge rst_n) begin
@@ -42,13 +48,13 @@ module sequencer #(
             phase       <= '0;
             row         <= '0;
         end else begin
-            if (frame_cycle == FRAME_CYCLES - 1) frame_cycle <= '0;
+            if (frame_cycle == FRAME_LAST) frame_cycle <= '0;
             else frame_cycle <= frame_cycle + 1'b1;
 
-            if (frame_cycle == FRAME_CYCLES - 1) begin
+            if (frame_cycle == FRAME_LAST) begin
                 phase <= '0;
                 row   <= '0;
-            end else if (phase == ROW_CYCLES - 1) begin
+            end else if (phase == PHASE_LAST) begin
                 phase <= '0;
                 if (active) row <= row + 1'b1;
             end else begin

@@ -23,13 +23,23 @@ def read_ac(path):
     return frequency, table[:, 1] + 1j * table[:, 2]
 
 
-def loop_from_integrator(frequency, response):
-    """T from a closed-loop transimpedance whose ideal is 1 / (g + sC)."""
-    admittance = 1 / response[0]
-    conductance = admittance.real
-    capacitance = admittance.imag / (2 * np.pi * frequency[0])
+def feedback_capacitance(frequency, response):
+    """Feedback capacitance from the lowest frequency of a transimpedance."""
+    capacitance = (1 / response[0]).imag / (2 * np.pi * frequency[0])
     if capacitance <= 0:
         raise MeasurementError("the lowest frequency shows no feedback capacitance")
+    return capacitance
+
+
+def loop_from_integrator(frequency, response, capacitance=None):
+    """T from a closed-loop transimpedance whose ideal is 1 / (g + sC).
+
+    With M4 partly on, g swamps sC at the lowest frequency, so the capacitance
+    of a run with M4 off is passed in and only g is fitted.
+    """
+    if capacitance is None:
+        capacitance = feedback_capacitance(frequency, response)
+    conductance = (1 / response[0]).real
     ideal = 1 / (conductance + 2j * np.pi * frequency * capacitance)
     return closed_to_loop(response / ideal)
 
@@ -70,6 +80,7 @@ def main(arguments):
         raise MeasurementError("usage: loop.py CTIA_BOTTOM CTIA_TOP DDS_HOLD [RELEASE ...]")
     figures = {}
     margins = []
+    capacitance = feedback_capacitance(*read_ac(arguments[0]))
     for name, path in [("bottom", arguments[0]), ("top", arguments[1])]:
         frequency, response = read_ac(path)
         margin, crossing = phase_margin(frequency, loop_from_integrator(frequency, response))
@@ -88,7 +99,7 @@ def main(arguments):
     release = []
     for path in arguments[3:]:
         frequency, response = read_ac(path)
-        release.append(phase_margin(frequency, loop_from_integrator(frequency, response))[0])
+        release.append(phase_margin(frequency, loop_from_integrator(frequency, response, capacitance))[0])
         print(f"loop: CTIA during the release ({path}), {release[-1]:.1f} deg", file=sys.stderr)
     if release:
         figures["ctia_release_pm_min_deg"] = min(release)

@@ -26,6 +26,7 @@ SPLIT_HZ = 20e3
 HOLD_EVENTS = 3
 HOLD_CAPACITANCE = 1e-12
 GROUPS = {"pixel": "xpixel0", "load": "xload", "bias": "xbias", "dds": "xdds"}
+PHOTO_AMPS_PER_VOLT = 1e-12
 
 
 def read_raw_ascii(path):
@@ -59,12 +60,16 @@ def read_raw_ascii(path):
 
 
 def device_totals(vectors):
-    """Each device's total output noise density, without its mechanism entries."""
-    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
-    parents = set(names)
+    """Each device's total output noise density, without its mechanism entries.
+
+    ngspice names a device's total onoise.DEVICE (onoise_DEVICE for simple
+    elements) and each mechanism the same name with a suffix after a dot or an
+    underscore.
+    """
+    names = {name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"}
     totals = {}
     for name in names:
-        if any(name.startswith(other + "_") for other in parents if other != name):
+        if any(separator in name and name.rsplit(separator, 1)[0] in names for separator in "._"):
             continue
         totals[name] = vectors[name]
     if not totals:
@@ -160,13 +165,15 @@ def main(arguments):
     if "frequency" not in spectra or "onoise_spectrum" not in spectra:
         raise MeasurementError(f"{arguments[1]} holds no noise spectrum")
     release_table = read_table(arguments[2], 2)
-    loop_response = read_ac(arguments[3])
+    frequency, response = read_ac(arguments[3])
+    loop_response = (frequency, response / PHOTO_AMPS_PER_VOLT)
     ladder = []
     for path in arguments[4:]:
         match = re.search(r"ladder_([0-9.]+)\.txt$", path)
         if not match:
             raise MeasurementError(f"{path}: ladder files are named ladder_LEVEL.txt")
-        ladder.append((float(match.group(1)), read_ac(path)))
+        frequency, response = read_ac(path)
+        ladder.append((float(match.group(1)), (frequency, response / PHOTO_AMPS_PER_VOLT)))
     print("noise: estimate from .noise of the chain plus reset and hold kT/C added analytically", file=sys.stderr)
     figures = estimate(spectra, loop_response, ladder, (release_table[:, 0], release_table[:, 1]), temperature)
     for term in ["reset_e", "chain_white_e", "chain_flicker_e", "hold_e"]:

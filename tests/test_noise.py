@@ -66,8 +66,15 @@ def test_device_totals_skip_mechanisms():
         "onoise_m.xcol.xpixel0.m1": np.ones(2),
         "onoise_m.xcol.xpixel0.m1_1overf": np.ones(2),
         "onoise_m.xcol.xload.m1": np.ones(2),
+        "onoise.m.xcol.xbias.xmnc.msky130_fd_pr__nfet_01v8": np.ones(2),
+        "onoise.m.xcol.xbias.xmnc.msky130_fd_pr__nfet_01v8.1overf": np.ones(2),
+        "onoise.m.xcol.xbias.xmnc.msky130_fd_pr__nfet_01v8.id": np.ones(2),
     }
-    assert sorted(noise.device_totals(vectors)) == ["onoise_m.xcol.xload.m1", "onoise_m.xcol.xpixel0.m1"]
+    assert sorted(noise.device_totals(vectors)) == [
+        "onoise.m.xcol.xbias.xmnc.msky130_fd_pr__nfet_01v8",
+        "onoise_m.xcol.xload.m1",
+        "onoise_m.xcol.xpixel0.m1",
+    ]
 
 
 def test_raw_file_round_trip(tmp_path):

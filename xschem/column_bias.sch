@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=wake_b}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=WAKE}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {wake_b inverter} 40 40 0 0 0.2 0.2 {}
+T {wake_b inverter, drives the park and share gates} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPW L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDDA}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=WAKE}
@@ -48,6 +48,7 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l20 lab=VBD}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l21 lab=wake_b}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l23 lab=VSS}
+T {park switches: minimum L, they only need to win against leakage} 1540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNM L=2 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l24 lab=VBP}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l25 lab=VBD}
@@ -65,6 +66,7 @@ C {devices/lab_pin.sym} 620 270 0 0 {name=l32 lab=VDDA}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l33 lab=WAKE}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l34 lab=VBP}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l35 lab=VDDA}
+T {parks VBP} 640 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=CPB model=cap_mim_m3_1 W=20.3 L=20.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l36 lab=share_bp}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l37 lab=VSS}
@@ -74,11 +76,13 @@ C {devices/lab_pin.sym} 1220 270 0 0 {name=l38 lab=VBP}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l39 lab=WAKE}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l40 lab=share_bp}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l41 lab=VSS}
+T {share switch, a few ns with CPB} 1240 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MNDB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l42 lab=share_bp}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l43 lab=wake_b}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l44 lab=VSS}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l45 lab=VSS}
+T {empties CPB in power-down} 1540 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNC L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l46 lab=VCP}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l47 lab=VBD}
@@ -96,6 +100,7 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l54 lab=VDDA}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l55 lab=WAKE}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l56 lab=VCP}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l57 lab=VDDA}
+T {parks VCP} 640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=CPC model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l58 lab=share_cp}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l59 lab=VSS}
@@ -105,6 +110,7 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l60 lab=VCP}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l61 lab=WAKE}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l62 lab=share_cp}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l63 lab=VSS}
+T {share switch} 1240 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNDC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l64 lab=share_cp}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l65 lab=wake_b}
@@ -127,6 +133,7 @@ C {devices/lab_pin.sym} 620 870 0 0 {name=l76 lab=VCN}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l77 lab=wake_b}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l79 lab=VSS}
+T {parks VCN} 640 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=CPN model=cap_mim_m3_1 W=12.8 L=12.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 870 0 0 {name=l80 lab=share_cn}
 C {devices/lab_pin.sym} 900 930 0 0 {name=l81 lab=VSS}
@@ -142,6 +149,7 @@ C {devices/lab_pin.sym} 1520 870 0 0 {name=l86 lab=VDDA}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l87 lab=WAKE}
 C {devices/lab_pin.sym} 1520 930 0 0 {name=l88 lab=share_cn}
 C {devices/lab_pin.sym} 1520 900 0 0 {name=l89 lab=VDDA}
+T {fills CPN in power-down} 1540 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPD L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l90 lab=VDDA}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l91 lab=VBP}
@@ -159,35 +167,37 @@ C {devices/lab_pin.sym} 620 1170 0 0 {name=l98 lab=VCD}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l99 lab=wake_b}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l100 lab=VSS}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l101 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MPR L=8.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {parks VCD} 640 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MPR L=1 W=1.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1170 0 0 {name=l102 lab=VDDA}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l103 lab=VBP}
 C {devices/lab_pin.sym} 920 1230 0 0 {name=l104 lab=VBR}
 C {devices/lab_pin.sym} 920 1200 0 0 {name=l105 lab=VDDA}
-T {MPR: 100 nA} 940 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MNBR L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MPR: 1.3 uA} 940 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MNBR L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l106 lab=VBR}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l107 lab=VBR}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l108 lab=VSS}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l109 lab=VSS}
-T {MNBR: VBR definition, W=1 L=4 at 100 nA} 1240 1240 0 0 0.2 0.2 {}
+T {MNBR: V* replica for the row drivers, M1's length at M1's current density} 1240 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=MNPR L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1170 0 0 {name=l110 lab=VBR}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l111 lab=wake_b}
 C {devices/lab_pin.sym} 1520 1230 0 0 {name=l112 lab=VSS}
 C {devices/lab_pin.sym} 1520 1200 0 0 {name=l113 lab=VSS}
+T {parks VBR} 1540 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MPF L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l114 lab=VDDA}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l115 lab=VBP}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l116 lab=VREF}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l117 lab=VDDA}
 T {MPF: 1 uA, fast enough to settle VREF on 2 pF} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1500 0 0 {name=MNF L=2 W=8 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1500 0 0 {name=MNF L=2 W=8 nf=1 mult=30 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 1470 0 0 {name=l118 lab=VREF}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l119 lab=VREF}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l120 lab=VSS}
 C {devices/lab_pin.sym} 320 1500 0 0 {name=l121 lab=VSS}
-T {MNF: 160 um2 for about 1 mV sigma, 0.35 V at 1 uA} 340 1540 0 0 0.2 0.2 {}
+T {MNF: 480 um2 for well under 1 mV sigma, about 0.31 V at 1 uA} 340 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=CF model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1470 0 0 {name=l122 lab=VREF}
 C {devices/lab_pin.sym} 600 1530 0 0 {name=l123 lab=VSS}
@@ -197,6 +207,7 @@ C {devices/lab_pin.sym} 920 1470 0 0 {name=l124 lab=VREF}
 C {devices/lab_pin.sym} 880 1500 0 0 {name=l125 lab=wake_b}
 C {devices/lab_pin.sym} 920 1530 0 0 {name=l126 lab=VSS}
 C {devices/lab_pin.sym} 920 1500 0 0 {name=l127 lab=VSS}
+T {parks VREF} 940 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CPF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1470 0 0 {name=l128 lab=share_rf}
 C {devices/lab_pin.sym} 1200 1530 0 0 {name=l129 lab=VSS}
@@ -212,3 +223,4 @@ C {devices/lab_pin.sym} 20 1770 0 0 {name=l134 lab=VDDA}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l135 lab=WAKE}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l136 lab=share_rf}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l137 lab=VDDA}
+T {fills CPF in power-down} 40 1840 0 0 0.2 0.2 {}

@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=enable_b}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=TX}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=x1}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {enable = TX and WAKE} 940 40 0 0 0.2 0.2 {}
+T {enable = TX and WAKE, minimum size logic} 940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNA2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=x1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=WAKE}

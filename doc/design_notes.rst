@@ -1,0 +1,170 @@
+Design notes
+============
+
+These notes record each design failure met while the column was built, with
+its cause and the fix taken. Figures are from schematic simulations of the
+column (``signoff sim signoff/tomlux.toml BENCH --corner CORNER``) unless a note
+says otherwise. Nothing here has been extracted from a layout yet.
+
+Leakage out of the photodiode node was a simulator artefact
+-----------------------------------------------------------
+
+The first ``offset`` run at tt held OUT at 566 mV after 1 ms of dark
+integration, about 150 mV above VREF plus the dark charge. The photodiode node
+lost 1.8 fC in 1 ms where 0.5 fC of dark current was expected. A sweep of the
+reset device M4 alone showed a constant 0.68 pA out of its source at 0.68 V,
+whatever its gate and drain did: ngspice's default gmin of 1 pS across each
+junction. The configuration now sets ``gmin=1e-15``, after which M4 leaks
+1.4 fA at tt and the dark level reads 439 mV. Any bench that judges leakage
+must keep this option.
+
+The first row driver cost half the column's simulation time
+-----------------------------------------------------------
+
+The first row driver had 27 transistors, two 100 nA bias branches of its own
+and five VBR gates. With 32 drivers it held 78 % of the column's transistors,
+drew about 7 uA from VDDD while awake, and loaded VBR with about 5 pF that a
+100 nA reference could not charge within a row. The readout bench took 38 s
+for 16 us. The driver was redrawn with 16 transistors and no bias branch: the
+knee clamp is a replica of M4 scaled by 16 whose source sits on VBR, and the
+slow slope comes from one long nMOS whose gate is VBR. VBR is now a replica of
+V* (an lvt diode at the input device's length and current density, 1.3 uA in
+``column_bias``). The readout bench now takes 19 s.
+
+The release is not yet the planned two-slope release. The clamp hands over to
+the slow sink near 1.19 V at tt, the slope is about 0.17 mV/ns, and RST is
+pulled to VSS only when SEL_IN falls at cycle 62. The ``noise`` bench finds the
+reset noise frozen at R(M4)·Cfb of 230 ns at tt, which with the 153 ns loop
+time constant gives 1.67 kT·Cfb per release rather than the planned 1.1.
+
+VREF of 0.35 V left no gain at the top of OUT
+----------------------------------------------
+
+With VREF at 0.35 V the top of a 1.2 V output range is 1.55 V, where the DDS
+amplifier's open-loop gain falls to 36.7 dB at ss_cold (block bench of the DDS
+alone). The VREF diode in ``column_bias`` was made three times wider (480 um2),
+which gives 0.316 V at tt, 0.359 V at ss_cold and 0.258 V at ff_hot. The plan's
+0.25 V would need a diode ten times wider again.
+
+S1 lagged the column line near 1 V at ss_cold
+---------------------------------------------
+
+``transfer`` at ss_cold first gave an INL of 2.22 %, over the 2 % limit. The
+column-line difference between signal and reset was linear to 1 mV, but OUT
+was up to 14 mV high on the reads whose signal level sat near 1.0 V. At the
+moment SHS fell, CH1's plate lagged the column line by 12.9 mV there: the S1
+transmission gate (W=0.42 um on both sides) is weakest in that range at 1.71 V
+and 0 C while the column line is still settling from its parked level. S1 was
+widened to W=1 um (nMOS, lvt) and W=2 um (pMOS), and the INL at ss_cold is now
+1.27 %.
+
+An earlier S1 made of standard devices left a dead zone near 0.8 V at ss_cold
+(block bench of the DDS), which is why its nMOS is lvt.
+
+The feedback capacitor's perimeter term
+---------------------------------------
+
+A 1.63 um square MIM capacitor gave 6.6 fF rather than the 5.3 fF of its area
+alone, because the kit's model carries a perimeter term. Cfb is 1.45 um square,
+5.46 fF at tt (fitted by the ``noise`` bench), 6.75 fF at ss_cold and 4.41 fF
+at ff_hot.
+
+V* is higher than planned, so full scale compresses
+----------------------------------------------------
+
+The plan asks for V* of at most 0.45 V at ss_cold. An lvt input device with a
+gate capacitance near 12 fF needs 0.58 to 0.66 V at 40 uA (block bench of the
+pixel). The reset level therefore sits near 0.6 V, and 6.6 fC on 5.3 fF cannot
+stay unclipped at any corner. ``readout`` shows the top of the column line at
+1.64 V (tt), 1.54 V (ss_cold) and 1.74 V (ff_hot), and full scale still reads
+883, 762 and 995 mV against the 562 mV limit.
+
+The loop is slower than budgeted
+--------------------------------
+
+The plan budgets a CTIA loop time constant of 40 ns. The column line carries
+1.76 pF (the held-off pixels add their feedback capacitors in series with their
+photodiodes), and the loop time constant measured by the ``noise`` bench is
+153 ns at tt, 147 ns at ss_cold and 164 ns at ff_hot. This slows the wake
+settling (758 to 873 ns against the 1000 ns limit) and raises the reset-noise
+factor.
+
+Read noise is over the limit, mostly from the bias
+--------------------------------------------------
+
+The ``noise`` bench estimates, at 70 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (e- rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Reset, two releases
+     - 58.0
+     - 64.9
+     - 51.9
+   * - Chain, white
+     - 79.5
+     - 92.9
+     - 67.6
+   * - Chain, flicker over 1 ms
+     - 39.4
+     - 45.6
+     - 34.1
+   * - Hold
+     - 4.1
+     - 5.0
+     - 3.3
+   * - Total
+     - 106.1
+     - 122.3
+     - 91.8
+
+The chain is split by block: at tt the bias path gives 85.1 e-, the read pixel
+21.4 e-, the column load 13.2 e- and the DDS 3.1 e-. The bias path is the cause.
+VBP is mirrored 1:10 from a 4 uA master with no filter beyond a 0.84 pF share
+capacitor, and the master's and the VBD reference's noise reach the load
+current multiplied by the mirror ratio. Because the chain is sampled twice
+1 ms apart (the previous read's release and this read's transfer), low-frequency
+bias noise does not cancel. The next step is to filter VBP and VCN with a
+time constant long against the 5 us row, holding the filter capacitor's charge
+through power-down, and to move a reset below kT·Cfb into the baseline as the
+plan foresees when the first total exceeds 60 e-.
+
+The loop could not be opened at a port
+--------------------------------------
+
+The CTIA's feedback capacitor and input device both sit inside the pixel, and
+the DDS's hold capacitor inside the DDS, so no port carries the loop alone. The
+``loop`` bench therefore measures the closed-loop response (the photocurrent to
+the column line, and the column line to OUT) and recovers the loop gain from
+the ideal response fitted at 1 kHz, where the loop gain is large. The first
+ladder through the release drove the row driver's input instead of the reset
+line itself, and gave the same margin at every level. The ladder now forces the
+reset line of row 0 over its driver.
+
+The noise deck lost its transient to a large inductor
+-----------------------------------------------------
+
+The noise bench needs a DC path that closes the island at the readout operating
+point but is open to the noise. A 1e15 H inductor across it stopped the release
+transient at its first step (timestep too small), and a 1e15 Ohm resistor alone
+let the operating point latch with the column line at VDDA. The inductor now
+has a resistor in series that is 1e15 Ohm during the transient and 1 Ohm for
+the small-signal runs.
+
+d_cosim printed errors that void a run
+--------------------------------------
+
+The first ``frame`` bench ran the sequencer in d_cosim with a digital clock and
+read 557 mV of signal, but ngspice printed about 300 lines of "time reversal in
+Icarus Shim VPI" while it ran: the analog solver rejected steps after Icarus had
+already advanced, and Icarus cannot go back. The sign-off voids any run that
+prints an ngspice error. The sequencer has no input but its clock and reset, so
+its row-0 controls are now recorded from the RTL in Icarus at build time
+(``bench/sequencer_playback.sv``) and played back through a ``d_source``. Note
+that the RTL's outputs are unknown until the first clock edge when reset starts
+low without an edge; the playback pulses reset low at 1 ns so that the
+asynchronous reset acts at once.
