@@ -34,7 +34,7 @@ V* (an lvt diode at the input device's length and current density, 1.3 uA in
 The release is not yet the planned two-slope release. The clamp hands over to
 the slow sink near 1.19 V at tt, the slope is about 0.17 mV/ns, and RST is
 pulled to VSS only when SEL_IN falls at cycle 62. The ``noise`` bench finds the
-reset noise frozen at R(M4)·Cfb of 230 ns at tt, which with the 153 ns loop
+reset noise frozen at R(M4)·Cfb of 230 ns at tt, which with the 154 ns loop
 time constant gives 1.67 kT·Cfb per release rather than the planned 1.1.
 
 VREF of 0.35 V left no gain at the top of OUT
@@ -77,7 +77,7 @@ gate capacitance near 12 fF needs 0.58 to 0.66 V at 40 uA (block bench of the
 pixel). The reset level therefore sits near 0.6 V, and 6.6 fC on 5.3 fF cannot
 stay unclipped at any corner. ``readout`` shows the top of the column line at
 1.64 V (tt), 1.54 V (ss_cold) and 1.74 V (ff_hot), and full scale still reads
-883, 762 and 995 mV against the 562 mV limit.
+883, 763 and 995 mV against the 562 mV limit.
 
 The loop is slower than budgeted
 --------------------------------
@@ -85,14 +85,15 @@ The loop is slower than budgeted
 The plan budgets a CTIA loop time constant of 40 ns. The column line carries
 1.76 pF (the held-off pixels add their feedback capacitors in series with their
 photodiodes), and the loop time constant measured by the ``noise`` bench is
-153 ns at tt, 147 ns at ss_cold and 164 ns at ff_hot. This slows the wake
-settling (758 to 873 ns against the 1000 ns limit) and raises the reset-noise
+154 ns at tt, 148 ns at ss_cold and 164 ns at ff_hot. This slows the wake
+settling (611 to 847 ns against the 1000 ns limit) and raises the reset-noise
 factor.
 
 Read noise is over the limit, mostly from the bias
 --------------------------------------------------
 
-The ``noise`` bench estimates, at 70 C:
+The ``noise`` bench of the sign-off run made by ``make check`` estimates, at
+70 C:
 
 .. list-table::
    :header-rows: 1
@@ -103,12 +104,12 @@ The ``noise`` bench estimates, at 70 C:
      - ff_hot
    * - Reset, two releases
      - 58.0
-     - 64.9
+     - 65.0
      - 51.9
    * - Chain, white
-     - 79.5
-     - 92.9
-     - 67.6
+     - 79.1
+     - 92.1
+     - 67.3
    * - Chain, flicker over 1 ms
      - 39.4
      - 45.6
@@ -118,12 +119,12 @@ The ``noise`` bench estimates, at 70 C:
      - 5.0
      - 3.3
    * - Total
-     - 106.1
-     - 122.3
-     - 91.8
+     - 105.8
+     - 121.7
+     - 91.6
 
-The chain is split by block: at tt the bias path gives 85.1 e-, the read pixel
-21.4 e-, the column load 13.2 e- and the DDS 3.1 e-. The bias path is the cause.
+The chain is split by block: at tt the bias path gives 84.9 e-, the read pixel
+20.7 e-, the column load 12.8 e- and the DDS 3.4 e-. The bias path is the cause.
 VBP is mirrored 1:10 from a 4 uA master with no filter beyond a 0.84 pF share
 capacitor, and the master's and the VBD reference's noise reach the load
 current multiplied by the mirror ratio. Because the chain is sampled twice
@@ -168,3 +169,29 @@ its row-0 controls are now recorded from the RTL in Icarus at build time
 that the RTL's outputs are unknown until the first clock edge when reset starts
 low without an edge; the playback pulses reset low at 1 ns so that the
 asynchronous reset acts at once.
+
+The CTIA margin falls while M4 is partly on
+-------------------------------------------
+
+The ``loop`` bench's ladder of reset-line levels from 0.9 to 1.4 V shows the
+lag network that a partly-on M4 forms with Cfb: the smallest CTIA margin along
+the release is 40.7 degrees at tt, 44.0 degrees at ss_cold and 44.0 degrees
+at ff_hot, against 99 to 102 degrees with M4 off. The locked margin row is taken
+at readout with M4 off and holds; the release figure is printed only. Which
+part of the release crosses the worst level has not been checked, and the
+release transient at ss_cold has not yet been checked for ringing (listed in
+the pending list).
+
+Dark level of a real frame at ff_hot
+------------------------------------
+
+``make frame CORNER=ff_hot`` (run once outside CI) read 432.3 mV on OUT for
+the dark frame, 174 mV above the 258 mV of VREF at ff_hot. The dark charge
+alone, 0.5 pA for the 0.997 ms between the release and the next transfer on
+the 4.41 fF of Cfb at ff_hot, accounts for 113 mV. The ``readout`` bench at
+ff_hot, whose dark read integrates for 5 us, reads 156 mV above VREF for
+0.5 fC, so about 43 mV is a pedestal of the release itself (M4's charge as the
+reset line falls). The remaining 18 mV, found by difference between these two
+runs, corresponds to about 0.08 fC, or 0.08 pA of leakage into the photodiode
+node over 1 ms against the 0.1 pA budget. The same frame read 702 mV of signal
+for 3 pA.

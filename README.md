@@ -30,7 +30,27 @@ is drawn yet) in the sign-off run `signoff run signoff/tomlux.toml`, as made by
 `make check` on the commit that last changed this table. The worst corner is
 given, and the datasheet lists every corner.
 
-RESULTS_TABLE
+| Figure | Limit | Worst value | Where | Status |
+|---|---|---|---|---|
+| conversion_gain | at least 15 uV/e- | 24.7 uV/e- | ss_cold | met |
+| integral_nonlinearity | at most 2 % | 1.61 % | ff_hot | met |
+| read_noise | at most 60 e- rms | 121.7 e- rms | ss_cold temp=70 | missed, pending |
+| dds_offset_sigma | at most 3 mV | 2.35 mV | tt, sigma of 30 samples | met |
+| wake_settling | at most 1000 ns | 847.2 ns | ss_cold temp=0 | met |
+| row_time | at most 5000 ns | 4809 ns | ss_cold temp=70 | met |
+| active_power | at most 120 uW | 71.0 uW | tt | met |
+| powerdown_current | at most 100 nA | 0.358 nA | ff_hot | met |
+| ctia_phase_margin | at least 60 deg | 99.4 deg | ss_cold | met |
+| dds_phase_margin | at least 60 deg | 73.9 deg | ss_cold | met |
+| frame_signal | at least 281 mV | 557.2 mV | tt | met |
+| full_scale_signal | at least 562 mV | 762.7 mV | ss_cold | met |
+| read_noise_stretch | at most 45 (stretch) e- rms | 121.7 e- rms | ss_cold temp=70 | missed, stretch only |
+| model_agreement | as locked | not measured | | not built yet, pending |
+| sequencer_bench | as locked | not measured | | not built yet, pending |
+| sequencer_reset | as locked | not measured | | not built yet, pending |
+| sequencer_routing | as locked | not measured | | not built yet, pending |
+| sequencer_setup_slack | as locked | not measured | | not built yet, pending |
+| sequencer_hold_slack | as locked | not measured | | not built yet, pending |
 
 The read-noise figure is an estimate: the `.noise` spectrum of the chain,
 weighted by its two samples 1 ms apart, plus the reset noise of the two
@@ -56,7 +76,9 @@ make check     # the tests of the measurement scripts, then the whole sign-off
 `offset`, `wake`, `power`, `loop`, `frame`, `readout`). `.ci/run` installs what
 the build needs and runs `make check`.
 
-RUN_TIMES
+The whole sign-off run (`make check`) took 16 min 26 s of wall time and 105 min
+of CPU time on 8 cores, of which the `frame` bench took 3 min 52 s. Run alone
+with nothing else on the machine, `make frame` takes about 5 minutes.
 
 ## Layout
 
