@@ -80,9 +80,9 @@ def main(arguments):
         raise MeasurementError("usage: loop.py CTIA_BOTTOM CTIA_TOP DDS_HOLD [RELEASE ...]")
     figures = {}
     margins = []
-    capacitance = feedback_capacitance(*read_ac(arguments[0]))
-    for name, path in [("bottom", arguments[0]), ("top", arguments[1])]:
-        frequency, response = read_ac(path)
+    runs = {name: read_ac(path) for name, path in [("bottom", arguments[0]), ("top", arguments[1])]}
+    capacitance = feedback_capacitance(*runs["bottom"])
+    for name, (frequency, response) in runs.items():
         margin, crossing = phase_margin(frequency, loop_from_integrator(frequency, response))
         print(f"loop: CTIA at the {name} of the swing, {margin:.1f} deg at {crossing / 1e6:.2f} MHz", file=sys.stderr)
         figures[f"ctia_pm_{name}_deg"] = margin

@@ -157,6 +157,12 @@ def estimate(spectra, loop_response, ladder, release, temperature_c):
     return figures
 
 
+def read_transimpedance(path):
+    """Column-line response per ampere of photocurrent from an AC run."""
+    frequency, response = read_ac(path)
+    return frequency, response / PHOTO_AMPS_PER_VOLT
+
+
 def main(arguments):
     if len(arguments) < 6:
         raise MeasurementError("usage: noise.py TEMP_C SPECTRA_RAW RELEASE LADDER_OFF LADDER_LEVEL ...")
@@ -165,15 +171,13 @@ def main(arguments):
     if "frequency" not in spectra or "onoise_spectrum" not in spectra:
         raise MeasurementError(f"{arguments[1]} holds no noise spectrum")
     release_table = read_table(arguments[2], 2)
-    frequency, response = read_ac(arguments[3])
-    loop_response = (frequency, response / PHOTO_AMPS_PER_VOLT)
+    loop_response = read_transimpedance(arguments[3])
     ladder = []
     for path in arguments[4:]:
         match = re.search(r"ladder_([0-9.]+)\.txt$", path)
         if not match:
             raise MeasurementError(f"{path}: ladder files are named ladder_LEVEL.txt")
-        frequency, response = read_ac(path)
-        ladder.append((float(match.group(1)), (frequency, response / PHOTO_AMPS_PER_VOLT)))
+        ladder.append((float(match.group(1)), read_transimpedance(path)))
     print("noise: estimate from .noise of the chain plus reset and hold kT/C added analytically", file=sys.stderr)
     figures = estimate(spectra, loop_response, ladder, (release_table[:, 0], release_table[:, 1]), temperature)
     for term in ["reset_e", "chain_white_e", "chain_flicker_e", "hold_e"]:

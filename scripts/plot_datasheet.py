@@ -5,7 +5,6 @@ signoff run or sim (build/signoff/NAME/spec). Writes transfer.png and wake.png.
 """
 
 import pathlib
-import sys
 
 import matplotlib
 
@@ -15,7 +14,7 @@ import numpy as np  # noqa: E402
 
 import transfer  # noqa: E402
 from waveform import MeasurementError, read_wrdata, run  # noqa: E402
-from wake import HIGH_PARKED, LOW_PARKED, SIGNALS  # noqa: E402
+from wake import WRDATA_SIGNALS  # noqa: E402
 
 CORNER_VDD = {"tt": 1.8, "ss_cold": 1.71, "ff_hot": 1.89}
 
@@ -46,8 +45,7 @@ def plot_transfer(runs, out):
 
 
 def plot_wake(runs, out):
-    names = SIGNALS + HIGH_PARKED[:-1] + LOW_PARKED
-    time, waves = read_wrdata(find(runs, "wake", "tt", "wake_row.txt"), names)
+    time, waves = read_wrdata(find(runs, "wake", "tt", "wake_row.txt"), WRDATA_SIGNALS)
     start = time[np.argmax(waves["wake"] > 0.9)]
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     for name, label in [("col", "column line"), ("out", "OUT"), ("wake", "WAKE"), ("vbp", "VBP")]:

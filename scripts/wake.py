@@ -11,6 +11,7 @@ PARK_BAND = 50e-3
 SIGNALS = ["wake", "shs", "hold", "col", "out"]
 HIGH_PARKED = ["vbp", "vcp", "col"]
 LOW_PARKED = ["vcn", "vbd", "vcd", "vbr", "vref", "ibias"]
+WRDATA_SIGNALS = SIGNALS + HIGH_PARKED[:-1] + LOW_PARKED
 
 
 def last_outside(time, values, level, band, start, stop):
@@ -55,8 +56,7 @@ def wake_figures(time, waves, vdd):
 def main(arguments):
     if len(arguments) != 2:
         raise MeasurementError("usage: wake.py WRDATA VDD")
-    names = SIGNALS + HIGH_PARKED[:-1] + LOW_PARKED
-    time, waves = read_wrdata(arguments[0], names)
+    time, waves = read_wrdata(arguments[0], WRDATA_SIGNALS)
     print(f"wake: {len(time)} points from {arguments[0]}", file=sys.stderr)
     report(wake_figures(time, waves, float(arguments[1])))
 
