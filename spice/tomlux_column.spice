@@ -77,74 +77,78 @@ xpixel30 PD30 COL SEL30 RST30 VCN VSS pixel
 xdriver31 SEL_IN31 RST_IN31 WAKE SEL31 RST31 VBR VDDD VSS row_driver
 xpixel31 PD31 COL SEL31 RST31 VCN VSS pixel
 
-* estimated wire loads until the layout replaces them
+* Estimated wire loads, scaled to nothing where a drawn cell's extraction carries
+* the wire itself. pixel_wires and dds_wires come from the configuration's
+* wire-load file. They stand for wires, not for devices, so they are plain
+* capacitors.
 * a 1 mm column line and its cascode gate line
-xwire_col COL VSS sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66 MF=1
-xwire_vcn VCN VSS sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66 MF=1
-xwire_out OUT VSS sky130_fd_pr__cap_mim_m3_1 W=3.16 L=3.16 MF=1
+cwire_col COL VSS {150f*pixel_wires}
+cwire_vcn VCN VSS {150f*pixel_wires}
 * row lines, 10 fF each
-xwire_sel0 SEL0 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst0 RST0 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel1 SEL1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst1 RST1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel2 SEL2 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst2 RST2 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel3 SEL3 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst3 RST3 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel4 SEL4 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst4 RST4 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel5 SEL5 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst5 RST5 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel6 SEL6 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst6 RST6 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel7 SEL7 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst7 RST7 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel8 SEL8 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst8 RST8 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel9 SEL9 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst9 RST9 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel10 SEL10 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst10 RST10 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel11 SEL11 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst11 RST11 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel12 SEL12 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst12 RST12 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel13 SEL13 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst13 RST13 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel14 SEL14 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst14 RST14 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel15 SEL15 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst15 RST15 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel16 SEL16 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst16 RST16 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel17 SEL17 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst17 RST17 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel18 SEL18 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst18 RST18 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel19 SEL19 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst19 RST19 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel20 SEL20 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst20 RST20 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel21 SEL21 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst21 RST21 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel22 SEL22 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst22 RST22 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel23 SEL23 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst23 RST23 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel24 SEL24 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst24 RST24 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel25 SEL25 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst25 RST25 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel26 SEL26 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst26 RST26 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel27 SEL27 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst27 RST27 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel28 SEL28 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst28 RST28 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel29 SEL29 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst29 RST29 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel30 SEL30 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst30 RST30 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_sel31 SEL31 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
-xwire_rst31 RST31 VSS sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24 MF=1
+cwire_sel0 SEL0 VSS {10f*pixel_wires}
+cwire_rst0 RST0 VSS {10f*pixel_wires}
+cwire_sel1 SEL1 VSS {10f*pixel_wires}
+cwire_rst1 RST1 VSS {10f*pixel_wires}
+cwire_sel2 SEL2 VSS {10f*pixel_wires}
+cwire_rst2 RST2 VSS {10f*pixel_wires}
+cwire_sel3 SEL3 VSS {10f*pixel_wires}
+cwire_rst3 RST3 VSS {10f*pixel_wires}
+cwire_sel4 SEL4 VSS {10f*pixel_wires}
+cwire_rst4 RST4 VSS {10f*pixel_wires}
+cwire_sel5 SEL5 VSS {10f*pixel_wires}
+cwire_rst5 RST5 VSS {10f*pixel_wires}
+cwire_sel6 SEL6 VSS {10f*pixel_wires}
+cwire_rst6 RST6 VSS {10f*pixel_wires}
+cwire_sel7 SEL7 VSS {10f*pixel_wires}
+cwire_rst7 RST7 VSS {10f*pixel_wires}
+cwire_sel8 SEL8 VSS {10f*pixel_wires}
+cwire_rst8 RST8 VSS {10f*pixel_wires}
+cwire_sel9 SEL9 VSS {10f*pixel_wires}
+cwire_rst9 RST9 VSS {10f*pixel_wires}
+cwire_sel10 SEL10 VSS {10f*pixel_wires}
+cwire_rst10 RST10 VSS {10f*pixel_wires}
+cwire_sel11 SEL11 VSS {10f*pixel_wires}
+cwire_rst11 RST11 VSS {10f*pixel_wires}
+cwire_sel12 SEL12 VSS {10f*pixel_wires}
+cwire_rst12 RST12 VSS {10f*pixel_wires}
+cwire_sel13 SEL13 VSS {10f*pixel_wires}
+cwire_rst13 RST13 VSS {10f*pixel_wires}
+cwire_sel14 SEL14 VSS {10f*pixel_wires}
+cwire_rst14 RST14 VSS {10f*pixel_wires}
+cwire_sel15 SEL15 VSS {10f*pixel_wires}
+cwire_rst15 RST15 VSS {10f*pixel_wires}
+cwire_sel16 SEL16 VSS {10f*pixel_wires}
+cwire_rst16 RST16 VSS {10f*pixel_wires}
+cwire_sel17 SEL17 VSS {10f*pixel_wires}
+cwire_rst17 RST17 VSS {10f*pixel_wires}
+cwire_sel18 SEL18 VSS {10f*pixel_wires}
+cwire_rst18 RST18 VSS {10f*pixel_wires}
+cwire_sel19 SEL19 VSS {10f*pixel_wires}
+cwire_rst19 RST19 VSS {10f*pixel_wires}
+cwire_sel20 SEL20 VSS {10f*pixel_wires}
+cwire_rst20 RST20 VSS {10f*pixel_wires}
+cwire_sel21 SEL21 VSS {10f*pixel_wires}
+cwire_rst21 RST21 VSS {10f*pixel_wires}
+cwire_sel22 SEL22 VSS {10f*pixel_wires}
+cwire_rst22 RST22 VSS {10f*pixel_wires}
+cwire_sel23 SEL23 VSS {10f*pixel_wires}
+cwire_rst23 RST23 VSS {10f*pixel_wires}
+cwire_sel24 SEL24 VSS {10f*pixel_wires}
+cwire_rst24 RST24 VSS {10f*pixel_wires}
+cwire_sel25 SEL25 VSS {10f*pixel_wires}
+cwire_rst25 RST25 VSS {10f*pixel_wires}
+cwire_sel26 SEL26 VSS {10f*pixel_wires}
+cwire_rst26 RST26 VSS {10f*pixel_wires}
+cwire_sel27 SEL27 VSS {10f*pixel_wires}
+cwire_rst27 RST27 VSS {10f*pixel_wires}
+cwire_sel28 SEL28 VSS {10f*pixel_wires}
+cwire_rst28 RST28 VSS {10f*pixel_wires}
+cwire_sel29 SEL29 VSS {10f*pixel_wires}
+cwire_rst29 RST29 VSS {10f*pixel_wires}
+cwire_sel30 SEL30 VSS {10f*pixel_wires}
+cwire_rst30 RST30 VSS {10f*pixel_wires}
+cwire_sel31 SEL31 VSS {10f*pixel_wires}
+cwire_rst31 RST31 VSS {10f*pixel_wires}
+* DDS output inside the column
+cwire_out OUT VSS {20f*dds_wires}
 .ends

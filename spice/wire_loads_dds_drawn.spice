@@ -1,0 +1,2 @@
+* Tomlux wire loads: DDS drawn, pixel schematic
+.param pixel_wires=1 dds_wires=0
