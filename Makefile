@@ -8,16 +8,20 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := build/layout/pixel.gds build/layout/column_load.gds build/layout/dds.gds
+CONFIGS := signoff/tomlux.toml signoff/pixel.toml signoff/column_load.toml signoff/dds.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl check test signoff clean $(BENCHES)
+.PHONY: all netlists layouts rtl check test signoff clean $(BENCHES)
 
-all: netlists rtl
+all: netlists layouts rtl
 
 netlists: $(NETLISTS)
 
+layouts: $(LAYOUTS)
+
 # Netlist one leaf cell as a subcircuit
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(@D) -N $(@F) $<
@@ -29,17 +33,25 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@ || { echo "error: layout/$*.tcl wrote no $@"; exit 1; }
 
-rtl: build/sequencer.vvp build/sequencer_frame.vec
+rtl: build/sequencer.vvp build/sequencer_frame.vec build/sequencer_readout.vec
 
 build/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# Record the sequencer's row-0 controls over two frames for the frame bench
+# Record the sequencer's row-0 controls for the benches that play them back:
+# three frames from reset for the frame bench, and row 0 read back to back (a
+# one-row frame) for the readout bench
 build/sequencer_frame.vec: rtl/sequencer.sv bench/sequencer_playback.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o build/sequencer_playback.vvp $^
-	vvp -n build/sequencer_playback.vvp +out=$@
+	iverilog -g2012 -o build/sequencer_frame.vvp $^
+	vvp -n build/sequencer_frame.vvp +out=$@
+
+build/sequencer_readout.vec: rtl/sequencer.sv bench/sequencer_playback.sv Makefile
+	@mkdir -p $(@D)
+	iverilog -g2012 -Psequencer_playback.ROWS=1 -Psequencer_playback.FRAME_CYCLES=100 \
+	  -Psequencer_playback.STOP_NS=36000.0 -o build/sequencer_readout.vvp rtl/sequencer.sv bench/sequencer_playback.sv
+	vvp -n build/sequencer_readout.vvp +out=$@
 
 # Run one bench at one corner
 $(BENCHES): all
@@ -48,8 +60,9 @@ $(BENCHES): all
 test:
 	$(PYTHON) -m pytest -v tests
 
+# Sign off every configuration, and fail if any of them fails
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: all test signoff
 

@@ -16,6 +16,8 @@ vshs shs_drive 0 {vddd}
 vshr shr_drive 0 {vddd}
 vhold hold_drive 0 0
 vrst rst_drive 0 0
+vsettle settle_drive 0 0
+vrst_end rst_end_drive 0 0
 
 * reset line of row 0, forced over its driver for the ladder through the release
 vreset_line xcol.rst0 0 dc 0
@@ -31,6 +33,11 @@ lcolumn xcol.col column_shifted 1e9
 vshift column_shifted pd0 dc 0
 ldds xcol.xdds.x out 1e9
 
+* The held VBP and VCN float on leakage between their shares; tie each to its
+* master at DC only, as the settle row does.
+lvbp_tie xcol.vbp xcol.xbias.vbp_m 1e9
+lvcn_tie xcol.vcn xcol.xbias.vcn_m 1e9
+
 .control
 op
 let supply = v(vddd)
@@ -45,8 +52,12 @@ alter vshift dc = 0.6
 ac dec 20 1k 10g
 wrdata ctia_top.txt v(xcol.col)
 
-* CTIA along the release of RST, M4 partly on
+* CTIA along the release of RST, M4 partly on, with S1 and AZ open as they are
+* during the release
 alter vshift dc = 0
+alter vshs dc = 0
+alter vshr dc = 0
+alter vhold dc = $supply_level
 foreach level 0.9 1.0 1.1 1.2 1.3 1.4
   alter vreset_line dc = $level
   ac dec 20 1k 10g
@@ -56,8 +67,7 @@ end
 
 * DDS in hold with S1 closed, driving 500 fF
 alter vreset_line dc = 0
-alter vshs dc = 0
-alter vhold dc = $supply_level
+alter vshr dc = $supply_level
 ac dec 20 1k 10g
 let dds_gain = v(out)/v(xcol.col)
 wrdata dds_hold.txt dds_gain

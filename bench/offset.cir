@@ -1,6 +1,6 @@
 Tomlux offset: OUT after a real 1 ms of dark charge and leakage
 
-.param row_start=1u row_period=1000u
+.param row_start=6u row_period=1000u
 
 .include spice/tomlux_column.spice
 .include bench/column_fixture.spice
@@ -13,8 +13,8 @@ vphoto photo 0 0.5
 
 .control
 save out
-tran 100n 1005.8u
-meas tran out_held find v(out) at=1005.5u
+tran 100n 1010.8u
+meas tran out_held find v(out) at=1010.5u
 let dds_offset_mv = 1000*out_held
 echo "dds_offset_mv = $&dds_offset_mv"
 .endc

@@ -1,6 +1,6 @@
 Tomlux power: one row, then power-down
 
-.param row_start=1u row_period=100u
+.param row_start=6u row_period=100u
 
 .include spice/tomlux_column.spice
 .include bench/column_fixture.spice
@@ -13,14 +13,14 @@ vphoto photo 0 0.5
 
 .control
 save vdda vddd bias_supply vdda#branch vddd#branch vbias_supply#branch ibias
-tran 5n 100u
+tran 5n 105u
 let p_total = -v(vdda)*vdda#branch - v(vddd)*vddd#branch - v(bias_supply)*vbias_supply#branch
 let i_total = -vdda#branch - vddd#branch + abs(v(ibias))/10e6
-meas tran p_active avg p_total from=1u to=5.8u
-meas tran i_down avg i_total from=60u to=100u
-meas tran i_down_vdda avg vdda#branch from=60u to=100u
-meas tran i_down_vddd avg vddd#branch from=60u to=100u
-meas tran v_ibias_down max ibias from=60u to=100u
+meas tran p_active avg p_total from=6u to=10.8u
+meas tran i_down avg i_total from=65u to=105u
+meas tran i_down_vdda avg vdda#branch from=65u to=105u
+meas tran i_down_vddd avg vddd#branch from=65u to=105u
+meas tran v_ibias_down max ibias from=65u to=105u
 let active_uw = 1e6*p_active
 let powerdown_na = 1e9*i_down
 let powerdown_vdda_na = -1e9*i_down_vdda

@@ -1,14 +1,25 @@
 * Tomlux row controls from PWL sources
 *
-* One row every row_period from row_start on, in 50 ns clock cycles with 1 ns edges:
-* WAKE 0-96, SEL 0-62, SHS 0-20, SHR 0-60, TX 2-62, HOLD 21-96, RST 22-26.
+* A settle row at settle_start (WAKE 0-96, SETTLE 0-80), then one row every
+* row_period from row_start on, in 50 ns clock cycles with 1 ns edges:
+* WAKE 0-96, SEL 0-86, TX 2-86, SHS 0-20, SHR 0-21 and 60-84, HOLD 21-96,
+* RST 22-26, RST_END 58-86. Photo charge for a read belongs in cycles 88 to 100
+* of the row before it, while the pixel is deselected.
 
-.param cycle=50n edge=1n
-vwake wake_drive 0 pwl(0 0 {edge} {vddd} {96*cycle} {vddd} {96*cycle+edge} 0 {row_period} 0) td={row_start} r=0
-vbias_enable bias_enable 0 pwl(0 0 20n {vddd} {96*cycle} {vddd} {96*cycle+20n} 0 {row_period} 0) td={row_start} r=0
-vsel sel_drive 0 pwl(0 0 {edge} {vddd} {62*cycle} {vddd} {62*cycle+edge} 0 {row_period} 0) td={row_start} r=0
+.param cycle=50n edge=1n settle_start=1u
+
+* settle row
+vsettle settle_drive 0 pwl(0 0 {settle_start} 0 {settle_start+edge} {vddd} {settle_start+80*cycle} {vddd} {settle_start+80*cycle+edge} 0)
+vwake_settle wake_drive wake_rows pwl(0 0 {settle_start} 0 {settle_start+edge} {vddd} {settle_start+96*cycle} {vddd} {settle_start+96*cycle+edge} 0)
+vbias_settle bias_enable bias_rows pwl(0 0 {settle_start} 0 {settle_start+20n} {vddd} {settle_start+96*cycle} {vddd} {settle_start+96*cycle+20n} 0)
+
+* rows
+vwake wake_rows 0 pwl(0 0 {edge} {vddd} {96*cycle} {vddd} {96*cycle+edge} 0 {row_period} 0) td={row_start} r=0
+vbias_enable bias_rows 0 pwl(0 0 20n {vddd} {96*cycle} {vddd} {96*cycle+20n} 0 {row_period} 0) td={row_start} r=0
+vsel sel_drive 0 pwl(0 0 {edge} {vddd} {86*cycle} {vddd} {86*cycle+edge} 0 {row_period} 0) td={row_start} r=0
+vtx tx_drive 0 pwl(0 0 {2*cycle} 0 {2*cycle+edge} {vddd} {86*cycle} {vddd} {86*cycle+edge} 0 {row_period} 0) td={row_start} r=0
 vshs shs_drive 0 pwl(0 0 {edge} {vddd} {20*cycle} {vddd} {20*cycle+edge} 0 {row_period} 0) td={row_start} r=0
-vshr shr_drive 0 pwl(0 0 {edge} {vddd} {60*cycle} {vddd} {60*cycle+edge} 0 {row_period} 0) td={row_start} r=0
-vtx tx_drive 0 pwl(0 0 {2*cycle} 0 {2*cycle+edge} {vddd} {62*cycle} {vddd} {62*cycle+edge} 0 {row_period} 0) td={row_start} r=0
+vshr shr_drive 0 pwl(0 0 {edge} {vddd} {21*cycle} {vddd} {21*cycle+edge} 0 {60*cycle} 0 {60*cycle+edge} {vddd} {84*cycle} {vddd} {84*cycle+edge} 0 {row_period} 0) td={row_start} r=0
 vhold hold_drive 0 pwl(0 0 {21*cycle} 0 {21*cycle+edge} {vddd} {96*cycle} {vddd} {96*cycle+edge} 0 {row_period} 0) td={row_start} r=0
 vrst rst_drive 0 pwl(0 0 {22*cycle} 0 {22*cycle+edge} {vddd} {26*cycle} {vddd} {26*cycle+edge} 0 {row_period} 0) td={row_start} r=0
+vrst_end rst_end_drive 0 pwl(0 0 {58*cycle} 0 {58*cycle+edge} {vddd} {86*cycle} {vddd} {86*cycle+edge} 0 {row_period} 0) td={row_start} r=0

@@ -1,17 +1,22 @@
-// Sequencer playback for the analog frame bench
+// Sequencer playback for the analog benches
 
 `timescale 1ns / 1ps
 
-module sequencer_playback;
-    localparam real STOP_NS = 2006000.0;
+module sequencer_playback #(
+    parameter int  ROWS         = 32,
+    parameter int  FRAME_CYCLES = 20000,
+    parameter real STOP_NS      = 2012000.0
+);
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    logic wake, tx, shs, shr, hold;
-    logic [31:0] sel, rst;
+    logic wake, settle, tx, shs, shr, hold, rst_end;
+    logic [ROWS-1:0] sel, rst;
     integer file;
 
-    sequencer dut (.clk, .rst_n, .wake, .tx, .shs, .shr, .hold, .sel, .rst);
+    sequencer #(.ROWS(ROWS), .FRAME_CYCLES(FRAME_CYCLES)) dut (
+        .clk, .rst_n, .wake, .settle, .tx, .shs, .shr, .hold, .rst_end, .sel, .rst
+    );
 
     // Run the 20 MHz clock, pulse reset low from 1 ns to 41 ns
     always #25 clk = ~clk;
@@ -23,16 +28,16 @@ module sequencer_playback;
     // Write one d_source line per change of the row-0 controls
     initial begin
         string path;
-        if (!$value$plusargs("out=%s", path)) path = "sequencer_frame.vec";
+        if (!$value$plusargs("out=%s", path)) path = "sequencer.vec";
         file = $fopen(path, "w");
-        $fdisplay(file, "* time wake tx shs shr hold sel0 rst0");
+        $fdisplay(file, "* time wake settle tx shs shr hold rst_end sel0 rst0");
         #(STOP_NS);
         $fclose(file);
         $finish;
     end
 
-    logic [6:0] controls, written;
-    assign controls = {wake, tx, shs, shr, hold, sel[0], rst[0]};
+    logic [8:0] controls, written;
+    assign controls = {wake, settle, tx, shs, shr, hold, rst_end, sel[0], rst[0]};
 
     initial begin
         #2;
@@ -49,8 +54,9 @@ module sequencer_playback;
     end
 
     task automatic line(input real seconds);
-        $fdisplay(file, "%.12e %s %s %s %s %s %s %s", seconds, state(wake), state(tx), state(shs),
-                  state(shr), state(hold), state(sel[0]), state(rst[0]));
+        $fwrite(file, "%.12e", seconds);
+        for (int bit_index = 8; bit_index >= 0; bit_index--) $fwrite(file, " %s", state(controls[bit_index]));
+        $fwrite(file, "\n");
     endtask
 
     function automatic string state(input logic value);

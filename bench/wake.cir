@@ -1,23 +1,17 @@
 Tomlux wake: a 400 mV read from power-down
 
-.param row_start=1u row_period=15u
-.param charge=2.12f window=1.5u
-
 .include spice/tomlux_column.spice
 .include bench/column_fixture.spice
 .include bench/row_controls.spice
+.include bench/wake_stimulus.spice
 
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* the first row resets the pixel, the charge lands in the 10 us of power-down
-* that follows, and the second row is read
-vphoto photo 0 pwl(0 0.5 8u 0.5 {8u+edge} {0.5+charge/window*1e12} {8u+window} {0.5+charge/window*1e12} {8u+window+edge} 0.5)
-
 .control
-save wake shs hold xcol.col out xcol.vbp xcol.vcp xcol.vcn xcol.vbd xcol.vcd xcol.vbr xcol.vref ibias
-tran 1n 21.5u 15.5u
-wrdata wake_row.txt v(wake) v(shs) v(hold) v(xcol.col) v(out) v(xcol.vbp) v(xcol.vcp) v(xcol.vcn) v(xcol.vbd) v(xcol.vcd) v(xcol.vbr) v(xcol.vref) v(ibias)
+save wake shs hold xcol.col out xcol.xbias.vbp_m xcol.xbias.vcn_m xcol.vcp xcol.vbd xcol.vcd xcol.vbr xcol.vref ibias
+tran 1n 26.5u 20.5u
+wrdata wake_row.txt v(wake) v(shs) v(hold) v(xcol.col) v(out) v(xcol.xbias.vbp_m) v(xcol.xbias.vcn_m) v(xcol.vcp) v(xcol.vbd) v(xcol.vcd) v(xcol.vbr) v(xcol.vref) v(ibias)
 .endc
 .end

@@ -119,14 +119,14 @@ rect via4 7.61 5.035 8.79 6.215
 rect metal5 7.30 4.80 9.10 10.50
 
 # Cfb1, bottom plate COL on met3, top plate mid on met4
-rect metal3 7.075 8.475 9.325 10.725
-rect mimcap 7.225 8.625 9.175 10.575
-rect mimcc 7.425 8.825 8.975 10.375
+rect metal3 7.075 8.475 9.175 10.575
+rect mimcap 7.225 8.625 9.025 10.425
+rect mimcc 7.425 8.825 8.825 10.225
 
 # Cfb2, bottom plate mid on met4, top plate PD on met5
-rect metal4 7.075 8.475 9.325 10.725
-rect mimcap2 7.225 8.625 9.175 10.575
-rect mim2cc 7.425 8.825 8.975 10.375
+rect metal4 7.075 8.475 9.175 10.575
+rect mimcap2 7.225 8.625 9.025 10.425
+rect mim2cc 7.425 8.825 8.825 10.225
 
 # Carry COL on met3 from the column wire to Cfb1 and on to the M2 drain
 rect metal3 2.40 9.30 7.10 9.90

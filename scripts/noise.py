@@ -1,14 +1,19 @@
 """Read-noise estimate of the column, in electrons at the photodiode.
 
-The estimate adds four terms in power. The chain terms come from the .noise
+The estimate adds five terms in power. The chain terms come from the .noise
 spectrum of the column line with the reset device off: the difference of two
 samples 1 ms apart weights the spectrum by 4 sin^2(pi f T), which is the
 flicker term below 20 kHz and twice the integrated noise above it. The reset
 term is k kT Cfb for each of the two releases that a read contains, with
-k = 1 + tau_loop / tau_freeze and tau_freeze the value of R(M4) Cfb at which it
-grows faster than 1 ns per ns. The hold term is kT/C of the three switch
-openings on the 1 pF hold capacitors. Every term is referred to the photodiode
-through the feedback capacitance fitted from the bench's own AC run.
+k = 1 + tau_loop / tau_freeze, tau_loop taken with S1 open as it is during the
+release, and tau_freeze the value of R(M4) Cfb at which it grows faster than
+1 ns per ns. The hold term is kT/C of the three switch openings on the 1 pF
+hold capacitors. The filter term is the switched-capacitor filters' own kT/C:
+each share moves a held node by kT Cs / Ch^2 in variance, 32 shares fall
+between a release and the next transfer, and the held node reaches the column
+line through the gain that the bench measures at 1 kHz. Every term is referred
+to the photodiode through the feedback capacitance fitted from the bench's own
+AC run.
 """
 
 import re
@@ -27,6 +32,10 @@ HOLD_EVENTS = 3
 HOLD_CAPACITANCE = 1e-12
 GROUPS = {"pixel": "xpixel0", "load": "xload", "bias": "xbias", "dds": "xdds"}
 PHOTO_AMPS_PER_VOLT = 1e-12
+SHARES_PER_FRAME = 32
+# held capacitance and sample capacitance of each filter, typical, from column_bias
+FILTERS = {"vbp": (10.1e-12, 29.6e-15), "vcn": (0.98e-12, 10.1e-15)}
+TERMS = ["reset_e", "chain_white_e", "chain_flicker_e", "hold_e", "filter_e"]
 
 
 def read_raw_ascii(path):
@@ -112,14 +121,24 @@ def freeze_time_constant(time, level, ladder_levels, conductance, capacitance):
     return float(tau[frozen[0]])
 
 
-def estimate(spectra, loop_response, ladder, release, temperature_c):
+def filter_variance(kt, held, sample):
+    """Variance that a switched-capacitor filter adds to its held node over one frame."""
+    return SHARES_PER_FRAME * kt * sample / held**2
+
+
+def estimate(spectra, loop_response, release_response, held_gains, ladder, release, temperature_c):
     """Every noise term in electrons, and the quantities behind them."""
     kelvin = temperature_c + 273.15
     kt = BOLTZMANN * kelvin
     frequency_ac, response = loop_response
     admittance = 1 / response[0]
     cfb = admittance.imag / (2 * np.pi * frequency_ac[0])
-    margin, unity = phase_margin(frequency_ac, loop_from_integrator(frequency_ac, response))
+    if cfb <= 0:
+        raise MeasurementError("the readout run shows no feedback capacitance")
+    margin, _ = phase_margin(frequency_ac, loop_from_integrator(frequency_ac, response))
+    frequency_release, response_release = release_response
+    release_margin, unity = phase_margin(
+        frequency_release, loop_from_integrator(frequency_release, response_release, cfb))
     tau_loop = 1 / (2 * np.pi * unity)
 
     frequency = spectra["frequency"]
@@ -143,9 +162,16 @@ def estimate(spectra, loop_response, ladder, release, temperature_c):
     factor = 1 + tau_loop / tau_freeze
     figures["reset_e"] = np.sqrt(2 * factor * kt * cfb) / ELECTRON
     figures["hold_e"] = np.sqrt(HOLD_EVENTS * kt / HOLD_CAPACITANCE) * to_electrons
+    filter_power = 0.0
+    for node, (held, sample) in FILTERS.items():
+        if node not in held_gains:
+            raise MeasurementError(f"no transfer from the held {node} to the column line")
+        part = held_gains[node] ** 2 * filter_variance(kt, held, sample)
+        figures[f"filter_{node}_e"] = np.sqrt(part) * to_electrons
+        filter_power += part
+    figures["filter_e"] = np.sqrt(filter_power) * to_electrons
 
-    terms = ["reset_e", "chain_white_e", "chain_flicker_e", "hold_e"]
-    figures["read_noise_e"] = np.sqrt(sum(figures[term] ** 2 for term in terms))
+    figures["read_noise_e"] = np.sqrt(sum(figures[term] ** 2 for term in TERMS))
     figures.update({
         "reset_factor": factor,
         "tau_loop_ns": tau_loop * 1e9,
@@ -153,6 +179,7 @@ def estimate(spectra, loop_response, ladder, release, temperature_c):
         "cfb_ff": cfb * 1e15,
         "gain_col_uv_per_e": ELECTRON / cfb * 1e6,
         "ctia_pm_readout_deg": margin,
+        "ctia_pm_release_deg": release_margin,
     })
     return figures
 
@@ -163,24 +190,34 @@ def read_transimpedance(path):
     return frequency, response / PHOTO_AMPS_PER_VOLT
 
 
+def held_gain(path):
+    """Column-line volts per volt of a held bias node, at the lowest frequency."""
+    frequency, response = read_ac(path)
+    return float(np.abs(response[0]))
+
+
 def main(arguments):
-    if len(arguments) < 6:
-        raise MeasurementError("usage: noise.py TEMP_C SPECTRA_RAW RELEASE LADDER_OFF LADDER_LEVEL ...")
+    if len(arguments) < 10:
+        raise MeasurementError("usage: noise.py TEMP_C SPECTRA_RAW RELEASE CTIA_OFF CTIA_RELEASE "
+                               "HELD_VBP HELD_VCN LADDER_LEVEL ...")
     temperature = float(arguments[0])
     spectra = read_raw_ascii(arguments[1])
     if "frequency" not in spectra or "onoise_spectrum" not in spectra:
         raise MeasurementError(f"{arguments[1]} holds no noise spectrum")
     release_table = read_table(arguments[2], 2)
     loop_response = read_transimpedance(arguments[3])
+    release_response = read_transimpedance(arguments[4])
+    held_gains = {"vbp": held_gain(arguments[5]), "vcn": held_gain(arguments[6])}
     ladder = []
-    for path in arguments[4:]:
+    for path in arguments[7:]:
         match = re.search(r"ladder_([0-9.]+)\.txt$", path)
         if not match:
             raise MeasurementError(f"{path}: ladder files are named ladder_LEVEL.txt")
         ladder.append((float(match.group(1)), read_transimpedance(path)))
     print("noise: estimate from .noise of the chain plus reset and hold kT/C added analytically", file=sys.stderr)
-    figures = estimate(spectra, loop_response, ladder, (release_table[:, 0], release_table[:, 1]), temperature)
-    for term in ["reset_e", "chain_white_e", "chain_flicker_e", "hold_e"]:
+    figures = estimate(spectra, loop_response, release_response, held_gains, ladder,
+                       (release_table[:, 0], release_table[:, 1]), temperature)
+    for term in TERMS:
         print(f"noise: {term} {figures[term]:.1f} e-", file=sys.stderr)
     report(figures)
 

@@ -10,7 +10,7 @@ ELECTRON = 1.602176634e-19
 RANGE_V = 0.4
 CYCLE = 50e-9
 TRANSFER_CYCLE = 2
-SELECT_OFF_CYCLE = 62
+SELECT_OFF_CYCLE = 86
 SAMPLE_CYCLE = 90
 
 
@@ -43,22 +43,29 @@ def reads_from_waves(time, wake, photo, out, vdd):
 def transfer(charge, output):
     """Best-fit slope in uV per electron and INL in percent of 400 mV.
 
-    The line is fitted over every read, and the reads must span at least
-    400 mV of photo-response above the first read.
+    The line is fitted over the first 400 mV of photo-response: every read up
+    to and including the first whose response above the first read reaches
+    400 mV. Reads beyond it, where the top of the range compresses, are left
+    out.
     """
     if len(charge) < 3:
         raise MeasurementError("at least three reads are needed")
     if np.any(np.diff(charge) <= 0):
         raise MeasurementError("charges must rise from read to read")
     response = output - output[0]
-    if response.max() < RANGE_V:
+    reached = np.nonzero(response >= RANGE_V)[0]
+    if reached.size == 0:
         raise MeasurementError(f"reads span {1e3 * response.max():.1f} mV, less than 400 mV")
-    electrons = charge / ELECTRON
-    slope, offset = np.polyfit(electrons, output, 1)
-    deviation = output - (slope * electrons + offset)
+    used = reached[0] + 1
+    if used < 3:
+        raise MeasurementError("fewer than three reads fall within the first 400 mV")
+    electrons = charge[:used] / ELECTRON
+    slope, offset = np.polyfit(electrons, output[:used], 1)
+    deviation = output[:used] - (slope * electrons + offset)
     return {
         "gain_uv_per_e": slope * 1e6,
         "inl_pct": 100 * np.max(np.abs(deviation)) / RANGE_V,
+        "fitted_reads": used,
     }
 
 

@@ -9,8 +9,10 @@ from waveform import MeasurementError, crossing, read_wrdata, report, run, value
 SETTLE_BAND = 2e-3
 PARK_BAND = 50e-3
 SIGNALS = ["wake", "shs", "hold", "col", "out"]
-HIGH_PARKED = ["vbp", "vcp", "col"]
-LOW_PARKED = ["vcn", "vbd", "vcd", "vbr", "vref", "ibias"]
+# The held VBP and VCN keep their level through power-down by design, so their
+# masters are the nodes that park.
+HIGH_PARKED = ["vbp_m", "vcn_m", "vcp", "col"]
+LOW_PARKED = ["vbd", "vcd", "vbr", "vref", "ibias"]
 WRDATA_SIGNALS = SIGNALS + HIGH_PARKED[:-1] + LOW_PARKED
 
 

@@ -1,80 +1,80 @@
 * Tomlux column top
 
-.subckt tomlux_column VDDA VDDD VSS IBIAS WAKE TX SHS SHR HOLD
+.subckt tomlux_column VDDA VDDD VSS IBIAS WAKE SETTLE TX SHS SHR HOLD RST_END
 + SEL_IN0 SEL_IN1 SEL_IN2 SEL_IN3 SEL_IN4 SEL_IN5 SEL_IN6 SEL_IN7 SEL_IN8 SEL_IN9 SEL_IN10 SEL_IN11 SEL_IN12 SEL_IN13 SEL_IN14 SEL_IN15 SEL_IN16 SEL_IN17 SEL_IN18 SEL_IN19 SEL_IN20 SEL_IN21 SEL_IN22 SEL_IN23 SEL_IN24 SEL_IN25 SEL_IN26 SEL_IN27 SEL_IN28 SEL_IN29 SEL_IN30 SEL_IN31
 + RST_IN0 RST_IN1 RST_IN2 RST_IN3 RST_IN4 RST_IN5 RST_IN6 RST_IN7 RST_IN8 RST_IN9 RST_IN10 RST_IN11 RST_IN12 RST_IN13 RST_IN14 RST_IN15 RST_IN16 RST_IN17 RST_IN18 RST_IN19 RST_IN20 RST_IN21 RST_IN22 RST_IN23 RST_IN24 RST_IN25 RST_IN26 RST_IN27 RST_IN28 RST_IN29 RST_IN30 RST_IN31
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 PD16 PD17 PD18 PD19 PD20 PD21 PD22 PD23 PD24 PD25 PD26 PD27 PD28 PD29 PD30 PD31
 + OUT
 
 * column bias, shared load and DDS
-xbias IBIAS WAKE VBP VCP VCN VBD VCD VBR VREF VDDA VSS column_bias
+xbias IBIAS WAKE TX SETTLE VBP VCP VCN VBD VCD VBR VREF VDDA VSS column_bias
 xload COL TX WAKE VBP VCP VDDA VSS column_load
 xdds COL SHS SHR HOLD WAKE VBD VCD VREF OUT VDDA VSS dds
 
 * rows: driver and pixel
-xdriver0 SEL_IN0 RST_IN0 WAKE SEL0 RST0 VBR VDDD VSS row_driver
+xdriver0 SEL_IN0 RST_IN0 RST_END WAKE SEL0 RST0 VBR VDDD VSS row_driver
 xpixel0 PD0 COL SEL0 RST0 VCN VSS pixel
-xdriver1 SEL_IN1 RST_IN1 WAKE SEL1 RST1 VBR VDDD VSS row_driver
+xdriver1 SEL_IN1 RST_IN1 RST_END WAKE SEL1 RST1 VBR VDDD VSS row_driver
 xpixel1 PD1 COL SEL1 RST1 VCN VSS pixel
-xdriver2 SEL_IN2 RST_IN2 WAKE SEL2 RST2 VBR VDDD VSS row_driver
+xdriver2 SEL_IN2 RST_IN2 RST_END WAKE SEL2 RST2 VBR VDDD VSS row_driver
 xpixel2 PD2 COL SEL2 RST2 VCN VSS pixel
-xdriver3 SEL_IN3 RST_IN3 WAKE SEL3 RST3 VBR VDDD VSS row_driver
+xdriver3 SEL_IN3 RST_IN3 RST_END WAKE SEL3 RST3 VBR VDDD VSS row_driver
 xpixel3 PD3 COL SEL3 RST3 VCN VSS pixel
-xdriver4 SEL_IN4 RST_IN4 WAKE SEL4 RST4 VBR VDDD VSS row_driver
+xdriver4 SEL_IN4 RST_IN4 RST_END WAKE SEL4 RST4 VBR VDDD VSS row_driver
 xpixel4 PD4 COL SEL4 RST4 VCN VSS pixel
-xdriver5 SEL_IN5 RST_IN5 WAKE SEL5 RST5 VBR VDDD VSS row_driver
+xdriver5 SEL_IN5 RST_IN5 RST_END WAKE SEL5 RST5 VBR VDDD VSS row_driver
 xpixel5 PD5 COL SEL5 RST5 VCN VSS pixel
-xdriver6 SEL_IN6 RST_IN6 WAKE SEL6 RST6 VBR VDDD VSS row_driver
+xdriver6 SEL_IN6 RST_IN6 RST_END WAKE SEL6 RST6 VBR VDDD VSS row_driver
 xpixel6 PD6 COL SEL6 RST6 VCN VSS pixel
-xdriver7 SEL_IN7 RST_IN7 WAKE SEL7 RST7 VBR VDDD VSS row_driver
+xdriver7 SEL_IN7 RST_IN7 RST_END WAKE SEL7 RST7 VBR VDDD VSS row_driver
 xpixel7 PD7 COL SEL7 RST7 VCN VSS pixel
-xdriver8 SEL_IN8 RST_IN8 WAKE SEL8 RST8 VBR VDDD VSS row_driver
+xdriver8 SEL_IN8 RST_IN8 RST_END WAKE SEL8 RST8 VBR VDDD VSS row_driver
 xpixel8 PD8 COL SEL8 RST8 VCN VSS pixel
-xdriver9 SEL_IN9 RST_IN9 WAKE SEL9 RST9 VBR VDDD VSS row_driver
+xdriver9 SEL_IN9 RST_IN9 RST_END WAKE SEL9 RST9 VBR VDDD VSS row_driver
 xpixel9 PD9 COL SEL9 RST9 VCN VSS pixel
-xdriver10 SEL_IN10 RST_IN10 WAKE SEL10 RST10 VBR VDDD VSS row_driver
+xdriver10 SEL_IN10 RST_IN10 RST_END WAKE SEL10 RST10 VBR VDDD VSS row_driver
 xpixel10 PD10 COL SEL10 RST10 VCN VSS pixel
-xdriver11 SEL_IN11 RST_IN11 WAKE SEL11 RST11 VBR VDDD VSS row_driver
+xdriver11 SEL_IN11 RST_IN11 RST_END WAKE SEL11 RST11 VBR VDDD VSS row_driver
 xpixel11 PD11 COL SEL11 RST11 VCN VSS pixel
-xdriver12 SEL_IN12 RST_IN12 WAKE SEL12 RST12 VBR VDDD VSS row_driver
+xdriver12 SEL_IN12 RST_IN12 RST_END WAKE SEL12 RST12 VBR VDDD VSS row_driver
 xpixel12 PD12 COL SEL12 RST12 VCN VSS pixel
-xdriver13 SEL_IN13 RST_IN13 WAKE SEL13 RST13 VBR VDDD VSS row_driver
+xdriver13 SEL_IN13 RST_IN13 RST_END WAKE SEL13 RST13 VBR VDDD VSS row_driver
 xpixel13 PD13 COL SEL13 RST13 VCN VSS pixel
-xdriver14 SEL_IN14 RST_IN14 WAKE SEL14 RST14 VBR VDDD VSS row_driver
+xdriver14 SEL_IN14 RST_IN14 RST_END WAKE SEL14 RST14 VBR VDDD VSS row_driver
 xpixel14 PD14 COL SEL14 RST14 VCN VSS pixel
-xdriver15 SEL_IN15 RST_IN15 WAKE SEL15 RST15 VBR VDDD VSS row_driver
+xdriver15 SEL_IN15 RST_IN15 RST_END WAKE SEL15 RST15 VBR VDDD VSS row_driver
 xpixel15 PD15 COL SEL15 RST15 VCN VSS pixel
-xdriver16 SEL_IN16 RST_IN16 WAKE SEL16 RST16 VBR VDDD VSS row_driver
+xdriver16 SEL_IN16 RST_IN16 RST_END WAKE SEL16 RST16 VBR VDDD VSS row_driver
 xpixel16 PD16 COL SEL16 RST16 VCN VSS pixel
-xdriver17 SEL_IN17 RST_IN17 WAKE SEL17 RST17 VBR VDDD VSS row_driver
+xdriver17 SEL_IN17 RST_IN17 RST_END WAKE SEL17 RST17 VBR VDDD VSS row_driver
 xpixel17 PD17 COL SEL17 RST17 VCN VSS pixel
-xdriver18 SEL_IN18 RST_IN18 WAKE SEL18 RST18 VBR VDDD VSS row_driver
+xdriver18 SEL_IN18 RST_IN18 RST_END WAKE SEL18 RST18 VBR VDDD VSS row_driver
 xpixel18 PD18 COL SEL18 RST18 VCN VSS pixel
-xdriver19 SEL_IN19 RST_IN19 WAKE SEL19 RST19 VBR VDDD VSS row_driver
+xdriver19 SEL_IN19 RST_IN19 RST_END WAKE SEL19 RST19 VBR VDDD VSS row_driver
 xpixel19 PD19 COL SEL19 RST19 VCN VSS pixel
-xdriver20 SEL_IN20 RST_IN20 WAKE SEL20 RST20 VBR VDDD VSS row_driver
+xdriver20 SEL_IN20 RST_IN20 RST_END WAKE SEL20 RST20 VBR VDDD VSS row_driver
 xpixel20 PD20 COL SEL20 RST20 VCN VSS pixel
-xdriver21 SEL_IN21 RST_IN21 WAKE SEL21 RST21 VBR VDDD VSS row_driver
+xdriver21 SEL_IN21 RST_IN21 RST_END WAKE SEL21 RST21 VBR VDDD VSS row_driver
 xpixel21 PD21 COL SEL21 RST21 VCN VSS pixel
-xdriver22 SEL_IN22 RST_IN22 WAKE SEL22 RST22 VBR VDDD VSS row_driver
+xdriver22 SEL_IN22 RST_IN22 RST_END WAKE SEL22 RST22 VBR VDDD VSS row_driver
 xpixel22 PD22 COL SEL22 RST22 VCN VSS pixel
-xdriver23 SEL_IN23 RST_IN23 WAKE SEL23 RST23 VBR VDDD VSS row_driver
+xdriver23 SEL_IN23 RST_IN23 RST_END WAKE SEL23 RST23 VBR VDDD VSS row_driver
 xpixel23 PD23 COL SEL23 RST23 VCN VSS pixel
-xdriver24 SEL_IN24 RST_IN24 WAKE SEL24 RST24 VBR VDDD VSS row_driver
+xdriver24 SEL_IN24 RST_IN24 RST_END WAKE SEL24 RST24 VBR VDDD VSS row_driver
 xpixel24 PD24 COL SEL24 RST24 VCN VSS pixel
-xdriver25 SEL_IN25 RST_IN25 WAKE SEL25 RST25 VBR VDDD VSS row_driver
+xdriver25 SEL_IN25 RST_IN25 RST_END WAKE SEL25 RST25 VBR VDDD VSS row_driver
 xpixel25 PD25 COL SEL25 RST25 VCN VSS pixel
-xdriver26 SEL_IN26 RST_IN26 WAKE SEL26 RST26 VBR VDDD VSS row_driver
+xdriver26 SEL_IN26 RST_IN26 RST_END WAKE SEL26 RST26 VBR VDDD VSS row_driver
 xpixel26 PD26 COL SEL26 RST26 VCN VSS pixel
-xdriver27 SEL_IN27 RST_IN27 WAKE SEL27 RST27 VBR VDDD VSS row_driver
+xdriver27 SEL_IN27 RST_IN27 RST_END WAKE SEL27 RST27 VBR VDDD VSS row_driver
 xpixel27 PD27 COL SEL27 RST27 VCN VSS pixel
-xdriver28 SEL_IN28 RST_IN28 WAKE SEL28 RST28 VBR VDDD VSS row_driver
+xdriver28 SEL_IN28 RST_IN28 RST_END WAKE SEL28 RST28 VBR VDDD VSS row_driver
 xpixel28 PD28 COL SEL28 RST28 VCN VSS pixel
-xdriver29 SEL_IN29 RST_IN29 WAKE SEL29 RST29 VBR VDDD VSS row_driver
+xdriver29 SEL_IN29 RST_IN29 RST_END WAKE SEL29 RST29 VBR VDDD VSS row_driver
 xpixel29 PD29 COL SEL29 RST29 VCN VSS pixel
-xdriver30 SEL_IN30 RST_IN30 WAKE SEL30 RST30 VBR VDDD VSS row_driver
+xdriver30 SEL_IN30 RST_IN30 RST_END WAKE SEL30 RST30 VBR VDDD VSS row_driver
 xpixel30 PD30 COL SEL30 RST30 VCN VSS pixel
-xdriver31 SEL_IN31 RST_IN31 WAKE SEL31 RST31 VBR VDDD VSS row_driver
+xdriver31 SEL_IN31 RST_IN31 RST_END WAKE SEL31 RST31 VBR VDDD VSS row_driver
 xpixel31 PD31 COL SEL31 RST31 VCN VSS pixel
 
 * Estimated wire loads, scaled to nothing where a drawn cell's extraction carries

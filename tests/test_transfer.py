@@ -38,12 +38,33 @@ def test_falling_response_fails():
 
 
 def test_known_bow():
-    print("transfer: a parabolic bow of 8 mV")
-    charge, output = reads(30.0, bow=8e-3)
+    print("transfer: a parabolic bow of 8 mV over exactly 400 mV")
+    top_fc = 0.4 / 30e-6 * ELECTRON * 1e15
+    charge, output = reads(30.0, top_fc=top_fc, bow=8e-3)
     figures = transfer.transfer(charge, output)
     # a line fitted to x^2 at nine equal steps on [0, 1] leaves 7/48 of the bow at each end
     expected = 100 * 8e-3 * 7 / 48 / 0.4
     assert figures["inl_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_compressed_top_is_left_out():
+    print("transfer: reads past the first 400 mV do not enter the fit")
+    charge, output = reads(30.0, count=13, top_fc=4.0)
+    straight = transfer.transfer(charge, output)
+    response = output - output[0]
+    bent = np.where(response > 0.45, output[0] + 0.45 + 0.2 * (response - 0.45), output)
+    figures = transfer.transfer(charge, bent)
+    assert figures["fitted_reads"] == straight["fitted_reads"] == 8
+    assert figures["inl_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["gain_uv_per_e"] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_bend_inside_the_range_counts():
+    print("transfer: a kink at 300 mV raises the INL")
+    charge, output = reads(30.0, count=13, top_fc=4.0)
+    response = output - output[0]
+    bent = np.where(response > 0.3, output[0] + 0.3 + 0.8 * (response - 0.3), output)
+    assert transfer.transfer(charge, bent)["inl_pct"] > 1.0
 
 
 def test_short_span_fails():
@@ -69,8 +90,8 @@ def synthetic_rows(gain_v_per_fc, charges_fc):
     photo = np.zeros_like(time)
     out = np.zeros_like(time)
     for index, charge in enumerate(charges_fc):
-        window = (row == index) & (phase >= 3.2e-6) & (phase < 4.7e-6)
-        photo[window] = charge * 1e-15 / 1.5e-6 * 1e12
+        window = (row == index) & (phase >= 4.4e-6) & (phase < 4.9e-6)
+        photo[window] = charge * 1e-15 / 0.5e-6 * 1e12
         hold = (row == index + 1) & (phase > 1.2e-6) & (phase < 4.8e-6)
         out[hold] = 0.35 + gain_v_per_fc * charge
     return time, wake, photo, out
@@ -81,7 +102,7 @@ def test_reads_from_waveforms():
     charges = [0.0, 0.5, 1.0, 1.5]
     time, wake, photo, out = synthetic_rows(0.2, charges)
     charge, output = transfer.reads_from_waves(time, wake, photo, out, 1.8)
-    assert charge * 1e15 == pytest.approx(charges, abs=2e-3)
+    assert charge * 1e15 == pytest.approx(charges, abs=5e-3)
     assert output == pytest.approx([0.35 + 0.2 * q for q in charges], abs=1e-9)
 
 

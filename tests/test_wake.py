@@ -5,7 +5,8 @@ import wake
 from waveform import MeasurementError
 
 VDD = 1.8
-NAMES = wake.SIGNALS + ["vbp", "vcp"] + wake.LOW_PARKED
+HIGH = [name for name in wake.HIGH_PARKED if name != "col"]
+NAMES = wake.SIGNALS + HIGH + wake.LOW_PARKED
 
 
 def step(time, start, width=1e-9):
@@ -30,7 +31,7 @@ def row(park_tau=None):
     col = np.where(time > 3200e-9, settle(time, 3200e-9, 0.4, VDD, 5e-9), col)
     waves["col"] = col
     waves["out"] = settle(time, 1200e-9, 0.0, 0.75, 100e-9)
-    for name in ["vbp", "vcp"]:
+    for name in HIGH:
         on = settle(time, 100e-9, VDD, 1.0, 10e-9)
         waves[name] = np.where(time > 4900e-9, settle(time, 4900e-9, 1.0, VDD, park_tau.get(name, 5e-9)), on)
     for name in wake.LOW_PARKED:
@@ -49,10 +50,10 @@ def test_known_settling():
 
 def test_row_ends_with_the_slowest_parked_node():
     print("wake: the later of two parking nodes sets the row time, in both orders")
-    for name_slow, name_fast in [("vbp", "vref"), ("vref", "vbp")]:
+    for name_slow, name_fast in [("vbp_m", "vref"), ("vref", "vbp_m")]:
         tau = {name_slow: 20e-9, name_fast: 2e-9}
         figures = wake.wake_figures(*row(tau), VDD)
-        level = 0.8 if name_slow == "vbp" else 0.6
+        level = 0.8 if name_slow == "vbp_m" else 0.6
         expected = 4799.5 + 20 * np.log(level / 0.05)
         assert figures["row_ns"] == pytest.approx(expected, abs=0.5)
 
@@ -69,7 +70,7 @@ def test_swapped_wake_edge_fails():
 def test_node_that_never_parks_fails():
     print("wake: a bias node stuck at its active level must fail")
     time, waves = row()
-    waves["vcn"] = np.where(time > 100e-9, 0.6, 0.0)
+    waves["vbd"] = np.where(time > 100e-9, 0.6, 0.0)
     with pytest.raises(MeasurementError, match="never parks"):
         wake.wake_figures(time, waves, VDD)
 

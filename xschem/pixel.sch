@@ -34,11 +34,11 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=RST}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=PD}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
 T {M4: thin oxide, L=1 for low leakage and leakage spread} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cfb1 model=cap_mim_m3_1 W=1.95 L=1.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Cfb1 model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l17 lab=mid}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l18 lab=COL}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 0 0 0 {name=Cfb2 model=cap_mim_m3_2 W=1.95 L=1.95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 0 0 0 {name=Cfb2 model=cap_mim_m3_2 W=1.8 L=1.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l19 lab=PD}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l20 lab=mid}
-T {Cfb: two stacked 1.95 um MIM squares in series, 4.4 fF typical and 5.4 fF at caps high,
-twice the area of one square for half its mismatch; bottom plate on COL} 1240 40 0 0 0.2 0.2 {}
+T {Cfb: two stacked 1.8 um MIM squares in series, 3.8 fF typical and 4.7 fF at caps high
+before wiring, twice the area of one square for half its mismatch; bottom plate on COL} 1240 40 0 0 0.2 0.2 {}

@@ -12,6 +12,7 @@ C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=RST}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VBR}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VDDD}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
+C {devices/iopin.sym} -400 -200 0 0 {name=p20 lab=RST_END}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNS1 L=0.25 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=nsel}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=SEL_IN}
@@ -90,12 +91,12 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l50 lab=RST}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l51 lab=VBR}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l52 lab=VSS}
 T {16 times M4 on the V* replica: the clamp hands over to the slow sink where M4 carries 1/16 of it, near R(M4) Cfb = 40 ns} 60 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MSL L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MSL L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 370 0 0 {name=l53 lab=RST}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l54 lab=VBR}
 C {devices/lab_pin.sym} 520 430 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 520 400 0 0 {name=l56 lab=VSS}
-T {slow sink, about 50 nA at tt from the V* replica} 560 340 0 0 0.2 0.2 {}
+T {slow sink, about 25 nA at tt from the V* replica; L=16, since ngspice finds no operating point with the kit's L=20 bin here} 560 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MPD1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 0 {name=l57 lab=RST}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l58 lab=nsel}
@@ -108,7 +109,13 @@ C {devices/lab_pin.sym} 1480 400 0 0 {name=l62 lab=nrst}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l64 lab=VSS}
 T {final pull-down, open while RST_IN is high so it never fights MPU} 1560 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CRST model=cap_mim_m3_1 W=12.25 L=12.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CRST model=cap_mim_m3_1 W=13.7 L=13.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l65 lab=RST}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l66 lab=VSS}
-T {300 fF on RST, so the slow sink gives about 0.17 mV/ns} 60 1140 0 0 0.2 0.2 {}
+T {380 fF on RST, so the slow sink gives about 0.065 mV/ns} 60 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MRE L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l1001 lab=RST}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l1002 lab=RST_END}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l1003 lab=pdown}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l1004 lab=VSS}
+T {third segment: takes RST to VSS once RST_END rises, before S1 closes again} 2040 440 0 0 0.2 0.2 {}
