@@ -53,6 +53,9 @@ build/sequencer_readout.vec: rtl/sequencer.sv bench/sequencer_playback.sv Makefi
 	  -Psequencer_playback.STOP_NS=36000.0 -o build/sequencer_readout.vvp rtl/sequencer.sv bench/sequencer_playback.sv
 	vvp -n build/sequencer_readout.vvp +out=$@
 
+# Runs recorded outside CI: the crossings and the mismatch runs
+-include make/*.mk
+
 # Run one bench at one corner
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
