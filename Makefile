@@ -12,7 +12,7 @@ LAYOUTS := build/layout/pixel.gds build/layout/column_load.gds build/layout/dds.
 CONFIGS := signoff/tomlux.toml signoff/pixel.toml signoff/column_load.toml signoff/dds.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layouts rtl check test signoff clean $(BENCHES)
+.PHONY: all netlists layouts layout-pictures rtl check test signoff clean $(BENCHES)
 
 all: netlists layouts rtl
 
@@ -52,6 +52,13 @@ build/sequencer_readout.vec: rtl/sequencer.sv bench/sequencer_playback.sv Makefi
 	iverilog -g2012 -Psequencer_playback.ROWS=1 -Psequencer_playback.FRAME_CYCLES=100 \
 	  -Psequencer_playback.STOP_NS=36000.0 -o build/sequencer_readout.vvp rtl/sequencer.sv bench/sequencer_playback.sv
 	vvp -n build/sequencer_readout.vvp +out=$@
+
+# Pictures of the drawn cells for the datasheet, made outside CI and committed
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+layout-pictures: $(LAYOUTS)
+	for cell in pixel column_load dds; do \
+	  klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/$$cell.gds -rd lyp=$(LYP) \
+	    -rd png=doc/$${cell}_layout.png || exit 1; done
 
 # Runs recorded outside CI: the crossings and the mismatch runs
 -include make/*.mk

@@ -17,7 +17,7 @@ vphoto photo 0 pwl(0 0.5 1.0096m 0.5 1.00961m 3.5)
 
 .control
 save wake_drive out
-tran 100n 2.011m
+tran 100n 2.011m 0 1u
 meas tran t_dark when v(wake_drive)=0.9 rise=34
 meas tran t_light when v(wake_drive)=0.9 rise=66
 let t_dark_sample = t_dark + 4.5u

@@ -13,7 +13,7 @@ vphoto photo 0 0.5
 
 .control
 save out
-tran 100n 1010.8u
+tran 100n 1010.8u 0 1u
 meas tran out_held find v(out) at=1010.5u
 let dds_offset_mv = 1000*out_held
 echo "dds_offset_mv = $&dds_offset_mv"

@@ -4,7 +4,8 @@ Tomlux column readout datasheet
 Tomlux reads one column of 32 photodiode pixels on SKY130. Each pixel holds
 the nMOS half of a capacitive transimpedance amplifier (CTIA): the input device
 M1, an in-pixel cascode M2, the row select M3 in M1's source, the reset device
-M4 and a 5.5 fF MIM feedback capacitor Cfb. The pMOS cascode load that
+M4 and a feedback capacitor Cfb of two stacked MIM squares in series (3.8 fF
+typical before wiring). The pMOS cascode load that
 completes the amplifier sits once at the foot of the column. While a row is
 selected the loop holds the photodiode at V*, so the photo-charge collected
 since the last read moves onto Cfb and the column line rises by Q/Cfb.
@@ -14,10 +15,15 @@ its inverter amplifier auto-zeroes with CH2 on VREF. The row's reset then
 shorts Cfb, the column line falls to its reset level, and the charge that CH1
 passes onto CH2 leaves OUT = VREF + (Vsig - Vrst). The column bias is powered
 down between rows and wakes in each row, and every row driver holds its reset
-and select lines at VSS while the column sleeps.
+and select lines at VSS while the column sleeps. The two bias voltages that set
+the CTIA's operating point, VBP on the load and VCN on the pixels' cascodes,
+are held on switched-capacitor filters whose time constants (10 ms and 6 ms)
+are long against the 1 ms between a pixel's release and its next read, so
+their noise is common to both.
 
-Every figure in this datasheet comes from simulations of the schematic
-netlists with estimated wire loads. No block is drawn yet.
+The pixel, the column load and the DDS stage are drawn, and every figure in
+this datasheet comes from their extraction, with the row drivers and the
+column bias as schematics, unless it says otherwise.
 
 Ports
 -----
@@ -43,6 +49,9 @@ Ports
    * - WAKE
      - input
      - wakes the column bias, the load and the DDS amplifier
+   * - SETTLE
+     - input
+     - high in the settle row after reset: the bias filters are bypassed and charged
    * - TX
      - input
      - turns the shared load on; while low the column line is parked at VDDA
@@ -55,6 +64,9 @@ Ports
    * - HOLD
      - input
      - joins CH2 to OUT
+   * - RST_END
+     - input
+     - column-wide, takes the selected reset line to VSS at the end of its release
    * - SEL_IN[31:0]
      - input
      - row select, one row at a time
@@ -66,14 +78,17 @@ Ports
      - photodiode cathodes, about 150 fF each
    * - OUT
      - output
-     - DDS output, VREF plus the photo-response, valid from cycle 62 to cycle 96, drives up to 500 fF
+     - DDS output, VREF plus the photo-response, valid from cycle 84 to cycle 96, drives up to 500 fF
 
 Operation
 ---------
 
-One row takes 100 cycles of the 20 MHz clock. The sequencer
-(``rtl/sequencer.sv``) reads the 32 rows back to back and leaves the column
-powered down for the rest of each 1 ms frame.
+One row takes 100 cycles of the 20 MHz clock. After reset the sequencer
+(``rtl/sequencer.sv``) runs one settle row, with WAKE high for 96 cycles,
+SETTLE high for the first 80 and no row selected. It then reads the 32 rows
+back to back and leaves the column powered down for the rest of each 1 ms
+frame. The first frame after the settle row releases every pixel for the first
+time and is not valid.
 
 .. list-table::
    :header-rows: 1
@@ -83,21 +98,28 @@ powered down for the rest of each 1 ms frame.
    * - 0
      - WAKE, SEL[r], SHS and SHR rise
    * - 2
-     - TX rises, the loop closes and the photo-charge moves onto Cfb
+     - TX rises, the loop closes and the photo-charge moves onto Cfb; the bias
+       filters sample their masters
    * - 20
      - SHS falls, the signal level is held on CH1
    * - 21
-     - HOLD rises, OUT starts at VREF
+     - HOLD rises and SHR falls, S1 opens and OUT starts at VREF
    * - 22 to 26
      - RST[r] is high, the column line falls to the reset level
    * - 26
-     - RST_IN[r] falls and the row driver releases the reset line
+     - RST_IN[r] falls and the row driver releases the reset line, fast to the
+       knee and then at about 0.065 mV/ns
+   * - 58
+     - RST_END rises and takes the reset line to VSS
    * - 60
+     - SHR rises, S1 closes and OUT rises by the photo-response
+   * - 84
      - SHR falls, OUT is held
-   * - 62
-     - TX and SEL[r] fall, the row driver pulls the reset line to VSS
+   * - 86
+     - TX, SEL[r] and RST_END fall
    * - 96
-     - HOLD and WAKE fall, the column parks
+     - HOLD and WAKE fall, the column parks and the bias filters share their
+       samples
 
 Results
 -------

@@ -2,9 +2,10 @@ Design notes
 ============
 
 These notes record each design failure met while the column was built, with
-its cause and the fix taken. Figures are from schematic simulations of the
-column (``signoff sim signoff/tomlux.toml BENCH --corner CORNER``) unless a note
-says otherwise. Nothing here has been extracted from a layout yet.
+its cause and the fix taken. Figures are from simulations of the column
+(``signoff sim signoff/tomlux.toml BENCH --corner CORNER``). Notes written
+before the pixel, column load and DDS were drawn come from the schematic; each
+later note says whether its figure comes from the schematic or the extraction.
 
 Leakage out of the photodiode node was a simulator artefact
 -----------------------------------------------------------
@@ -195,3 +196,114 @@ reset line falls). The remaining 18 mV, found by difference between these two
 runs, corresponds to about 0.08 fC, or 0.08 pA of leakage into the photodiode
 node over 1 ms against the 0.1 pA budget. The same frame read 702 mV of signal
 for 3 pA.
+
+Read noise: three recorded attempts
+-----------------------------------
+
+The read-noise row is an estimate from ``.noise`` of the chain plus reset,
+hold and filter kT/C added analytically, at 70 C. Each attempt below ran the
+``noise`` bench on the schematic at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt (e-)
+     - ss_cold (e-)
+     - ff_hot (e-)
+   * - 1
+     - first cut: VBP mirrored 1:10 with no filter, CH1 on COL during the
+       release, Cfb one 1.45 um square
+     - 105.8
+     - 121.7
+     - 91.6
+   * - 2
+     - VBP and VCN on switched-capacitor filters with a settle row, S1 open
+       during the release, RST_END, Cfb two 1.95 um squares in series, slow
+       slope 0.08 mV/ns
+     - 53.3
+     - 58.7
+     - 48.7
+   * - 3
+     - Cfb two 1.8 um squares in series, slow slope 0.065 mV/ns
+     - 49.9
+     - 55.0
+     - 45.7
+
+The terms of attempt 3 at ss_cold, the worst corner, are reset 46.9 e-
+(factor 1.134, loop 66.7 ns with S1 open, freeze 498 ns), chain white 24.1 e-,
+chain flicker 13.8 e-, hold 3.9 e- and the filters' own kT/C 6.1 e-. The
+chain splits into the read pixel 22.9 e-, the column load 14.1 e-, the bias
+path that stays unfiltered 6.0 e- and the DDS 3.2 e-. The sign-off run on the
+extraction is in the README.
+
+Moving the filters from the plan's continuous 10 ms RC to switched capacitors
+was forced by the resistor: a gigaohm has no practical form in the PDK, while
+a 30 fF sample capacitor shared once a row with 10 pF gives the same time
+constant. The filter's own noise is then kT·Cs/Ch² per share, and 32 shares
+fall between a pixel's release and its next transfer.
+
+Holding VCN on 1 pF cost the CTIA 13 dB of gain
+-----------------------------------------------
+
+The first held VCN had 1 pF, so that the settle row could charge it. The
+``noise`` bench at tt then fitted an effective feedback capacitance of
+5.97 fF against 4.41 fF drawn: the loop gain at low frequency had fallen from
+about 54 dB to 41 dB. The 32 cascodes' gate-drain overlap couples COL into the
+held VCN, which no longer sits on a diode, so the cascode's gate follows its
+drain. Tying VCN to its master at AC restored 4.76 fF but let the master's
+noise in (20 e- of bias noise). The held VCN is now 5 pF, which keeps the
+coupling under 0.5 %.
+
+The settle row could not charge the held nodes
+----------------------------------------------
+
+With 10 pF on VBP and 5 pF on VCN, the masters' 4 uA and 2 uA slew them by
+0.4 V/us each, and from power-on they had not settled when SETTLE
+fell. Each master now runs at four times its current during the settle row,
+through a second device of three times its size at the same current density,
+switched on its drain side so that its level does not move. Two slips were
+found on the way. A switch in the source of the added VBP diode dropped VBP by
+10 mV against the normal master. The nMOS switch that joins the added VCN
+current source passed 1 V with its body at VSS and left VCN 37 mV low, so it
+is now lvt. The VCN master's foot switch was widened to W=8 um because the
+fourfold current raised VCN by 6.5 mV. After these, the settle row lands the
+held VBP within 0.1 mV and the held VCN within 1 mV of the masters at tt
+(``readout`` bench, schematic).
+
+Filter switches that could not open or close
+---------------------------------------------
+
+The first VCN filter used pMOS switches, so that their gates at VDDA would
+hold off the master parked at VSS. At 1 V with the n-well at VDDA they did not
+turn on, and the held VCN stayed at 0.6 V, which left the CTIA without a
+cascode and COL at VDDA. The VCN master now parks at VDDA, with its diode's
+source opened by WAKE, and every filter switch is an lvt nMOS whose gate at
+VSS holds it off by about -1 V against the parked master.
+
+The series Cfb has no DC path
+-----------------------------
+
+The middle node of Cfb's series pair connects only to capacitors. Every
+operating point failed and fell back to ngspice's transient operating point,
+which left the AC benches wrong (the DDS margin read 10.8 degrees and the CTIA
+41.6 degrees in the DDS layout's first runs). Every configuration now sets
+``rshunt=1e15``, a shunt from every node to ground that carries under 1 fA at
+these voltages.
+
+The kit's L=20 um bin gave no operating point
+---------------------------------------------
+
+Lengthening the release's slow sink to L=20 um made the operating point fail
+at ss_cold at 70 C, with every node NaN, and L=16 um at the same width did
+not. The slow slope comes instead from L=16 um and 380 fF on RST.
+
+The INL was read beyond the photo-response it is defined over
+-------------------------------------------------------------
+
+The ``transfer`` bench fitted its line over every read, up to 650 mV of
+response at ff_hot, where the top of the range starts to compress, and the
+drawn pixel's first run read 2.62 % there (schematic wire loads removed). The
+INL is defined over a 400 mV photo-response, so the fit now takes the reads up
+to the first that reaches 400 mV, from eleven charges of 0.25 fC.

@@ -138,3 +138,80 @@ now, or what it still waits for. Figures live in the README's results table.
      - The DDS amplifier has a pMOS input, so its input sits high and the step
        turns it on.
      - ``readout`` bench at every corner. Runs now.
+   * - R15
+     - VBP came from a 1:20 mirror with 0.84 pF of share capacitance, so the
+       mirror's white and flicker noise was not common to a pixel's release
+       and its transfer 1 ms later: 85 e- at tt against M1's 20 e-.
+     - Blocks read_noise
+     - VBP and VCN are held on switched-capacitor filters in ``column_bias``:
+       a sample capacitor takes the master in each row while TX is high and
+       shares it with the held capacitor in power-down (10 ms on VBP, 6 ms on
+       VCN). A settle row after reset (SETTLE) bypasses both filters. The load
+       is switched off by VCP.
+     - ``noise`` bench at every corner at 70 C prints the bias path that is
+       left (``chain_bias_e``) and the filters' own term (``filter_e``).
+   * - R16
+     - CH1 sat on COL through S1 for the whole release, so the loop took 154 ns
+       against a freeze at 230 ns: 1.67 kT·Cfb per release.
+     - Blocks read_noise
+     - SHR falls at cycle 21 and rises again at cycle 60, so S1 is open while
+       RST falls, and the slow segment of the release is slower (0.065 mV/ns).
+     - ``noise`` bench takes the loop time constant with S1 open and prints
+       the reset factor at every corner at 70 C.
+   * - R17
+     - A faster loop during the release moves the lag network of a partly-on
+       M4 toward the crossover.
+     - Loses margin during the release
+     - The fast first slope passes the low-margin range; the slow slope starts
+       at the knee, where the margin is back above 80 degrees.
+     - ``loop`` bench's ladder with S1 open prints the smallest margin
+       (``ctia_release_pm_min_deg``) at every corner; the release transient
+       at ss_cold and ff_hot is checked for ringing in the mismatch and
+       start-up runs.
+   * - R18
+     - Cfb was 6.75 fF at ss_cold with caps high, over budget.
+     - Blocks read_noise
+     - Cfb is two stacked 1.8 um MIM squares in series, 4.7 fF at caps high
+       before wiring.
+     - ``noise`` bench prints the effective Cfb at every corner; ``readout``
+       prints the unclipped range (``unclipped_fc``) at every corner.
+   * - R19
+     - Only the frame bench, at tt, ran the sequencer.
+     - The check: logic at every corner
+     - The readout bench plays back the sequencer RTL with a one-row frame, so
+       the whole circuit and its logic run at every corner.
+     - ``readout`` bench at every corner.
+   * - R20
+     - The release did not fit between RST_IN falling and S1 closing, and RST's
+       last volt put charge on the island after the reset sample.
+     - Loses read-noise margin, adds release terms to INL and offset
+     - The row driver gains RST_END (cycles 58 to 86), which takes RST to VSS
+       before S1 closes at cycle 60.
+     - ``noise`` bench's reset factor; ``readout`` prints RST when S1 closes
+       (``rst_at_s1_mv``); ``wake`` bench's row time.
+   * - R21
+     - The offset budget was worked at the typical capacitor corner.
+     - Blocks dds_offset_sigma at ff_hot
+     - Each offset line is worked at ff_hot with caps low; Cfb is a series
+       pair for twice the area.
+     - ``offset`` bench, 30 samples at each corner; the runs of Cfb alone and
+       with doubled dark current are recorded outside CI.
+   * - R22
+     - The held VBP leaks through its filter switch in power-down and drifts
+       from frame to frame.
+     - Offset in the first frames, and drift when the frame time changes
+     - The filter switches are nMOS with their gates at VSS while open, so the
+       parked masters at VDDA hold them off by about -1 V. SETTLE falls at
+       cycle 80, WAKE at 96, and frame 1 after the settle row is not valid.
+     - The held-node droop at ff_hot in power-down is recorded outside CI;
+       the ``frame`` bench runs from power-on.
+   * - R23
+     - The .noise estimate sees a continuous RC and misses the filter's own
+       kT/C.
+     - Loses up to 1.5 e- of read-noise margin
+     - The filters are switched-capacitor, so their term is computed from
+       kT·Cs/Ch² for each of the 32 shares between a release and the next
+       transfer, through the held node's gain to the column line measured by
+       the bench.
+     - ``noise`` bench prints ``filter_vbp_e``, ``filter_vcn_e`` and
+       ``filter_e``.
