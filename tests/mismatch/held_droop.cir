@@ -2,7 +2,6 @@ Tomlux held bias nodes in power-down
 
 .param row_start=6u row_period=2000u
 
-
 .include spice/tomlux_column.spice
 .include bench/column_fixture.spice
 .include bench/row_controls.spice
