@@ -1,16 +1,17 @@
 # Mismatch and start-up runs, recorded outside CI
 
 MISMATCH_CONFIG := tests/mismatch/mismatch.toml
+MISMATCH_JOBS ?= 2
 MISMATCH_RUNS := m4_leak cfb release held_droop offset_frame offset offset_dark2
 
 # Each run's corner and sample count. The offset runs are cut from 30 samples
-# to 6 (frame) and 4 (the dark pair), because one sample of the 1 ms
-# integration takes about 4.5 minutes and the runs had to finish in an hour.
+# to 6, 4 and 2, because one sample of the 1 ms integration takes 4.5 to 7
+# minutes and the runs had to finish in about an hour.
 MISMATCH_ARGS_m4_leak := --corner ff_hot --samples 200
 MISMATCH_ARGS_cfb := --corner tt --samples 200
 MISMATCH_ARGS_release := --corner ss_cold,ff_hot --samples 0
 MISMATCH_ARGS_held_droop := --corner ff_hot --samples 0
-MISMATCH_ARGS_offset := --corner ff_hot --samples 4
+MISMATCH_ARGS_offset := --corner ff_hot --samples 2
 MISMATCH_ARGS_offset_dark2 := --corner ff_hot --samples 4
 MISMATCH_ARGS_offset_frame := --corner ff_hot --samples 6
 
@@ -21,8 +22,8 @@ mismatch: all
 	@mkdir -p build/mismatch
 	@status=0; \
 	$(foreach run,$(MISMATCH_RUNS),\
-	echo "signoff sim $(MISMATCH_CONFIG) $(run) $(MISMATCH_ARGS_$(run)) -j 2"; \
-	signoff sim $(MISMATCH_CONFIG) $(run) $(MISMATCH_ARGS_$(run)) -j 2 --out build/mismatch/$(run) \
+	echo "signoff sim $(MISMATCH_CONFIG) $(run) $(MISMATCH_ARGS_$(run)) -j $(MISMATCH_JOBS)"; \
+	signoff sim $(MISMATCH_CONFIG) $(run) $(MISMATCH_ARGS_$(run)) -j $(MISMATCH_JOBS) --out build/mismatch/$(run) \
 	  > build/mismatch/$(run).log 2>&1 || { echo "error: $(run) failed or missed a budget"; status=1; }; \
 	cat build/mismatch/$(run).log;) \
 	exit $$status

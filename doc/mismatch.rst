@@ -1,0 +1,192 @@
+Mismatch and start-up runs
+==========================
+
+The column's dark offset rests on a few devices whose spread the sign-off
+benches do not show on their own: the reset device M4 held off in power-down,
+the feedback capacitor Cfb (a series pair of MIMs), and the held bias nodes VBP
+and VCN, which must keep their level over the 1 ms between a pixel's release
+and its next transfer. The release of RST must also leave the column line
+without ringing. These runs take each of them alone, or the column in a case
+that CI does not simulate, and are recorded here once. They are not part of CI.
+
+Running them
+------------
+
+You run every bench once with::
+
+    make mismatch
+
+The target calls ``signoff sim tests/mismatch/mismatch.toml BENCH`` for each
+bench with its corner and sample count, two simulations at a time, and fails
+if any run fails or misses its budget. Each run leaves its log in
+``build/mismatch/BENCH.log`` and its decks in ``build/mismatch/BENCH/``. The
+mismatch samples use the fixed seeds of ``signoff`` (seed N for sample N), so
+the same sample number draws the same mismatch in every bench of the column.
+
+The recorded run did not go through the target in one piece. The full target
+ran ``m4_leak``, ``cfb``, ``release``, ``held_droop`` (which failed, see note
+5) and ``offset_frame``, and was stopped at the start of ``offset`` to keep
+within the time. The rest ran as two simulations side by side, one at a time
+each::
+
+    make mismatch MISMATCH_RUNS=held_droop MISMATCH_JOBS=1
+    make mismatch MISMATCH_RUNS=offset MISMATCH_JOBS=1
+    make mismatch MISMATCH_RUNS=offset_dark2 MISMATCH_JOBS=1
+
+The sample counts in ``make/mismatch.mk`` are the ones that ran. Each offset
+run was cut from the 30 samples of the sign-off row: ``offset_frame`` to 6,
+``offset_dark2`` to 4 and ``offset`` to 2. A sigma from so few samples is
+uncertain by 30 % to 70 %, so read those rows as a first look.
+
+The configuration ``tests/mismatch/mismatch.toml`` has the library, layout
+keys, SPICE settings and corners of ``signoff/tomlux.toml``, but its own benches
+and no locked limits file. Its rows hold the plan's budgets, not limits of the
+specification, except the 3 mV offset.
+
+The pixel, the column load and the DDS stage are simulated from their extracted
+layouts. The row driver and the column bias are schematics with estimated wire
+loads. M4 and Cfb alone are the kit's devices at the sizes of the pixel
+schematic, without the layout's parasitics.
+
+Results
+-------
+
+Every figure below comes from the one run of ``make mismatch`` recorded here,
+except where the notes say a bench was run again after its deck was mended.
+"Extracted" means the column with its drawn cells extracted (pixel, column load
+and DDS) and the row driver and column bias as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Value
+     - Budget or limit
+     - Result
+     - Netlist
+     - Command
+   * - M4 alone, power-down bias, ff_hot, 200 samples
+     - current into PD (mean, sigma)
+     - -81.46 fA, 0.00024 fA
+     - sigma 5 fA or less (plan)
+     - met, see note 1
+     - schematic device
+     - ``signoff sim tests/mismatch/mismatch.toml m4_leak --corner ff_hot --samples 200 -j 2``
+   * - Cfb alone, tt, 200 samples
+     - capacitance (mean), sigma over mean
+     - 3.802 fF, 0.179 %
+     - sigma 1.2 % or less (plan)
+     - met, see note 2
+     - schematic devices
+     - ``signoff sim tests/mismatch/mismatch.toml cfb --corner tt --samples 200 -j 2``
+   * - Offset, other 31 rows read during the 1 ms, ff_hot, 6 samples (cut from 30)
+     - sigma of OUT
+     - 11.45 mV (mean about 400 mV)
+     - 3 mV (specification)
+     - **missed**, see note 3
+     - extracted
+     - ``signoff sim tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 6 -j 2``
+   * - Offset, 1 pA dark current on row 0, ff_hot, DARK2_SAMPLES samples (cut from 30)
+     - sigma of OUT
+     - DARK2_SIGMA
+     - none (shows the Cfb term)
+     - DARK2_RESULT, see note 4
+     - extracted
+     - ``DARK2_COMMAND``
+   * - Offset bench of the column sign-off, ff_hot, BASE_SAMPLES samples, reference for the run above
+     - sigma of OUT
+     - BASE_SIGMA
+     - 3 mV (specification)
+     - BASE_RESULT
+     - extracted
+     - ``BASE_COMMAND``
+   * - Held nodes in power-down, ff_hot, 1 ms after the settle row and one row
+     - droop of VBP and VCN, implied leakage
+     - VBP -50.8 uV (-508 fA), VCN +773 uV (+3.9 pA), see note 5 for the halves
+     - 10 fA or less (plan)
+     - **missed** on both nodes, see note 5
+     - extracted
+     - ``signoff sim tests/mismatch/mismatch.toml held_droop --corner ff_hot --samples 0 -j 1``
+   * - Release transient, second read of row 0, ss_cold
+     - COL past its level while RST is high, and during the release
+     - 13.8 mV undershoot (on a -49.8 mV step), none (-0.34 mV) on a +47.7 mV step
+     - none (judged by eye)
+     - no ringing, see note 6
+     - extracted
+     - ``signoff sim tests/mismatch/mismatch.toml release --corner ss_cold,ff_hot --samples 0 -j 2``
+   * - Release transient, second read of row 0, ff_hot
+     - as above
+     - 16.3 mV undershoot (on a -60.3 mV step), none (-0.20 mV) on a +43.8 mV step
+     - none (judged by eye)
+     - no ringing, see note 6
+     - extracted
+     - same command as above
+
+Notes on the results
+--------------------
+
+1. M4 is the kit's ``nfet_01v8`` at the pixel schematic's size (W 0.5 um,
+   L 1 um) with COL at VDDA (1.89 V), RST at VSS and PD at 0.6 V. The figure is
+   the current that M4 puts into PD, so the negative mean means that 81 fA
+   leaves PD. This is the source junction at 70 C, and it acts as extra dark
+   current. It is under the plan's 0.1 pA for leakage into PD, but only by
+   19 fA. At V_gs = -0.6 V the channel carries almost nothing, and the kit's
+   model gives the junction no mismatch term (only the threshold and its
+   relatives vary), so the sigma of 0.00024 fA says only that the channel is
+   off. The spread of the junction leakage from column to column is not
+   modelled and is not covered by this run. The figure includes the 0.6 fA of
+   the ``rshunt`` option on PD and the ``gmin`` of the junction.
+
+2. Cfb is the pixel schematic's series pair (a 1.8 um square of
+   ``cap_mim_m3_1`` and one of ``cap_mim_m3_2``), measured by AC at 1 MHz.
+   The kit's model on this machine varies a MIM's area capacitance by
+   0.47 % times 1 um over the square root of its area (``sw_mm_cmim`` of
+   4.7e-3 in ``models_global.spice``), which gives about 0.24 % for each
+   square and 0.18 % for the pair. The plan was sized with 2.8 % times 1 um,
+   which would give about 1.1 % for the pair. The budget is met with the kit's
+   own figure, and with a wide margin only because of it.
+
+3. The limit of the specification is missed by a factor of almost four, on
+   six samples (386.7 to 416.1 mV). With only row 0 read (the ``offset`` row
+   below) OUT sits at about 433 mV, so reading the other rows also moves OUT
+   down by about 30 mV. The cause was not found in the time of this run.
+   Note that rows 1 to 31 are read here for the first time after power-up, so
+   their islands start from ``.ic`` values that were never reset and their
+   first signal samples saturate COL. In a steady frame each of them would
+   have been reset one frame earlier. A bench that runs two frames and reads
+   row 0 at 2 ms would remove that doubt, at about twice the run time (one
+   sample of this bench takes about 7 minutes). The held VBP and VCN, which
+   are connected in every row, are the first nodes to probe.
+
+4. NOTE4
+
+5. The droop bench runs the settle row and one row of row 0, then measures
+   VBP and VCN from 20 us to 1020 us with ``reltol=1e-5`` and ``vntol=1e-9``,
+   and converts the change to a current with 10 pF on VBP and 5 pF on VCN
+   (a negative current leaves the node). VBP falls by 25.4 uV in each half of
+   the ms, a steady leak of about 0.5 pA out of the node, fifty times the
+   plan's 10 fA. VCN rises by 815 uV in the first half and falls by 41.8 uV in
+   the second, so it is still settling after the row, and even its second half
+   alone is a leak of about 0.4 pA. The column bias schematic holds each node
+   through single short ``nfet_01v8_lvt`` switches (the sample switches onto
+   vbp_s and vcn_s and the settle bypasses from vbp_m and vcn_m, L 0.15 um),
+   with the parked masters at VDDA on their far side. The stacked long
+   switches with a guarded middle node that the plan calls for are not in the
+   schematic. The first attempt of this bench, in the full run of the target,
+   set ``abstol=1e-16`` and ``chgtol=1e-18`` and stopped at 7.0 us on a
+   timestep too small at the VDDD supply branch, with no figure. The deck was
+   mended (current and charge tolerances at their defaults, the halves added)
+   and the bench was run once more on its own with
+   ``make mismatch MISMATCH_RUNS=held_droop MISMATCH_JOBS=1``.
+
+6. The release bench reads row 0 twice, 10 us apart, and measures the second
+   read, because the first read after power-up starts from an island that was
+   never reset. While RST is high (17.1 to 17.3 us) COL falls by 50 to 60 mV
+   to the reset level. The undershoot of 14 to 16 mV comes within 10 to 20 ns
+   of the RST edge, recovers within about 50 ns, and the one overshoot after it
+   is about 3 mV at ss_cold (taken from the run's own ``release_col.txt``),
+   with COL flat to 0.1 mV from 100 ns on. During the release (17.3 to
+   18.99 us, S1 open) COL rises by 44 to 48 mV and never passes its final
+   level, so the release shows no ringing at either corner. The "settled
+   level" of each window is COL at the window's end.
