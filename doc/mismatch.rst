@@ -51,8 +51,8 @@ schematic, without the layout's parasitics.
 Results
 -------
 
-Every figure below comes from the one run of ``make mismatch`` recorded here,
-except where the notes say a bench was run again after its deck was mended.
+Every figure below comes from the runs listed above, each made once. Only
+``held_droop`` ran twice, because its first deck stopped with no figure.
 "Extracted" means the column with its drawn cells extracted (pixel, column load
 and DDS) and the row driver and column bias as schematics.
 
@@ -87,20 +87,20 @@ and DDS) and the row driver and column bias as schematics.
      - **missed**, see note 3
      - extracted
      - ``signoff sim tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 6 -j 2``
-   * - Offset, 1 pA dark current on row 0, ff_hot, DARK2_SAMPLES samples (cut from 30)
+   * - Offset, 1 pA dark current on row 0, ff_hot, 4 samples (cut from 30)
      - sigma of OUT
-     - DARK2_SIGMA
+     - 2.29 mV (563.5 to 568.8 mV)
      - none (shows the Cfb term)
-     - DARK2_RESULT, see note 4
+     - the Cfb term does not show, see note 4
      - extracted
-     - ``DARK2_COMMAND``
-   * - Offset bench of the column sign-off, ff_hot, BASE_SAMPLES samples, reference for the run above
+     - ``signoff sim tests/mismatch/mismatch.toml offset_dark2 --corner ff_hot --samples 4 -j 1``
+   * - Offset bench of the column sign-off, ff_hot, 2 samples, reference for the run above
      - sigma of OUT
-     - BASE_SIGMA
+     - 3.70 mV (430.8 and 436.0 mV)
      - 3 mV (specification)
-     - BASE_RESULT
+     - **missed** on 2 samples
      - extracted
-     - ``BASE_COMMAND``
+     - ``signoff sim tests/mismatch/mismatch.toml offset --corner ff_hot --samples 2 -j 1``
    * - Held nodes in power-down, ff_hot, 1 ms after the settle row and one row
      - droop of VBP and VCN, implied leakage
      - VBP -50.8 uV (-508 fA), VCN +773 uV (+3.9 pA), see note 5 for the halves
@@ -122,6 +122,13 @@ and DDS) and the row driver and column bias as schematics.
      - no ringing, see note 6
      - extracted
      - same command as above
+
+Two figures miss. The specification's 3 mV offset limit is missed at ff_hot
+when the other 31 rows are read during the integration (11.45 mV on 6
+samples), and the two samples of the plain offset bench give 3.70 mV. The
+plan's 10 fA budget for the held bias nodes is missed on both nodes, by a
+factor of about 50 on VBP and 40 or more on VCN. The M4 and Cfb budgets are
+met, each with the caveat of its note, and the release shows no ringing.
 
 Notes on the results
 --------------------
@@ -159,7 +166,18 @@ Notes on the results
    sample of this bench takes about 7 minutes). The held VBP and VCN, which
    are connected in every row, are the first nodes to probe.
 
-4. NOTE4
+4. The doubled dark run and the ``offset`` run share seeds 1 and 2, so
+   their first two samples have the same mismatch. The extra 0.5 fC moves
+   OUT by 132.66 mV in sample 1 and by 132.80 mV in sample 2 (differences of
+   the values in each sample's ``run.log``, taken by hand). The Cfb-mismatch
+   term on 0.5 fC therefore differs by only 0.14 mV between the two samples,
+   as the 0.18 % of note 2 predicts (about 0.24 mV sigma on 133 mV). The spread
+   of OUT barely changes with the dark charge: samples 1 and 2 differ by
+   5.23 mV at 0.5 pA and by 5.37 mV at 1 pA. So the Cfb-mismatch term is far
+   smaller than the plan's 1.8 mV, its doubling cannot be seen against the
+   rest of the spread, and the 3.7 mV of the two ``offset`` samples appears to
+   come from terms that do not scale with the dark charge. The gain from 0.5 fC to
+   133 mV implies about 3.8 fF for Cfb with its parasitics at ff_hot.
 
 5. The droop bench runs the settle row and one row of row 0, then measures
    VBP and VCN from 20 us to 1020 us with ``reltol=1e-5`` and ``vntol=1e-9``,
@@ -169,11 +187,13 @@ Notes on the results
    plan's 10 fA. VCN rises by 815 uV in the first half and falls by 41.8 uV in
    the second, so it is still settling after the row, and even its second half
    alone is a leak of about 0.4 pA. The column bias schematic holds each node
-   through single short ``nfet_01v8_lvt`` switches (the sample switches onto
-   vbp_s and vcn_s and the settle bypasses from vbp_m and vcn_m, L 0.15 um),
-   with the parked masters at VDDA on their far side. The stacked long
-   switches with a guarded middle node that the plan calls for are not in the
-   schematic. The first attempt of this bench, in the full run of the target,
+   through single short ``nfet_01v8_lvt`` switches (L 0.15 um): the sample
+   switches from vbp_m and vcn_m onto vbp_s and vcn_s, the hold switches onto
+   VBP and VCN, and the settle bypasses from the masters, which are parked at
+   VDDA. The stacked long switches with a guarded middle node that the plan
+   calls for are not in the schematic. Because VBP falls, its net leak goes
+   towards VSS, which points at the junctions of the switch diffusions on the
+   node more than at the parked master. The first attempt of this bench, in the full run of the target,
    set ``abstol=1e-16`` and ``chgtol=1e-18`` and stopped at 7.0 us on a
    timestep too small at the VDDD supply branch, with no figure. The deck was
    mended (current and charge tolerances at their defaults, the halves added)
