@@ -307,3 +307,23 @@ response at ff_hot, where the top of the range starts to compress, and the
 drawn pixel's first run read 2.62 % there (schematic wire loads removed). The
 INL is defined over a 400 mV photo-response, so the fit now takes the reads up
 to the first that reaches 400 mV, from eleven charges of 0.25 fC.
+
+INL and offset at ss_cold
+-------------------------
+
+The sign-off run on the extraction misses two rows at ss_cold that the first
+cut met. The INL is 2.28 % against 2 %: the eleven reads of the ``transfer``
+bench step by 39 to 55 mV for equal charges, and the cause is not found yet.
+The reads fit at tt (0.55 %), ff_hot (1.41 %) and at every crossing (0.96 to
+1.42 %). One attempt moved VREF 100 mV up with a standard-threshold diode,
+on the idea that the DDS output stack loses gain near VREF, and made the INL
+8.2 % (``transfer`` at ss_cold, extraction), so it was dropped.
+
+The offset sigma is 5.05 mV at ss_cold against 3 mV, and 2.02 mV at tt and
+2.36 mV at ff_hot (30 samples a corner). The ``offset`` bench reads the first
+valid frame after the settle row. The suspected cause, not yet shown by a run,
+is that the held VBP is still moving toward its periodic level in that frame:
+the settle row leaves it at the master's level, the shares then pull it to the
+master plus each column's own charge injection and the mismatch of the settle
+row's added devices, and a tenth of that step falls between a release and the
+next transfer. Both rows stand in the pending list with these figures.
