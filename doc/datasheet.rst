@@ -124,10 +124,11 @@ time and is not valid.
 Results
 -------
 
-Figures are from the sign-off run made by ``make check`` (schematic netlists).
-Where a row has two values at a corner, they are at 0 C and 70 C. The offset is
-the sigma of 30 mismatch samples. Rows not in the table (the model's agreement
-and the sequencer's bench, reset test and flow) are not built yet.
+Figures are from ``signoff run signoff/tomlux.toml`` on the extraction of the
+pixel, column load and DDS, with the row drivers and column bias as
+schematics, at the commit that added this table. The offset is the sigma of
+30 mismatch samples a corner. The model's agreement and the sequencer's
+bench, reset test and flow are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -141,149 +142,139 @@ and the sequencer's bench, reset test and flow) are not built yet.
    * - conversion_gain
      - at least 15
      - uV/e-
-     - 29.9
-     - 24.7
-     - 37.3
+     - 36.1
+     - 30.9
+     - 42.3
    * - integral_nonlinearity
      - at most 2
      - %
-     - 0.446
-     - 1.27
-     - 1.61
-   * - read_noise
+     - 0.55
+     - 2.28 (missed)
+     - 1.41
+   * - read_noise (estimate, 70 C)
      - at most 60
      - e- rms
-     - 105.8
-     - 121.7
-     - 91.6
+     - 51.7
+     - 56.7
+     - 47.5
    * - dds_offset_sigma
      - at most 3
      - mV
-     - 2.35
-     - 2.27
-     - 1.97
-   * - wake_settling
+     - 2.02
+     - 5.05 (missed)
+     - 2.36
+   * - wake_settling (0 C / 70 C)
      - at most 1000
      - ns
-     - 692.8 / 728.8
-     - 847.2 / 824.4
-     - 610.9 / 651.3
-   * - row_time
+     - 799.7 / 852.6
+     - 838.4 / 881.3
+     - 752.7 / 823.7
+   * - row_time (0 C / 70 C)
      - at most 5000
      - ns
      - 4807 / 4807
      - 4809 / 4809
-     - 4805 / 4805
+     - 4806 / 4806
    * - active_power
-     - at most 120
+     - at most 120 (tt)
      - uW
-     - 71.0
-     - 
-     - 
+     - 88.7
+     - 82.3 (printed)
+     - not run
    * - powerdown_current
      - at most 100
      - nA
-     - 0.0724
-     - 0.0575
-     - 0.358
+     - 0.42
+     - 0.44
+     - see the README
    * - ctia_phase_margin
      - at least 60
      - deg
-     - 102.5
-     - 99.4
-     - 99.6
+     - 99.8
+     - 96.8
+     - 94.9
    * - dds_phase_margin
      - at least 60
      - deg
-     - 73.9
-     - 73.9
-     - 74.0
-   * - frame_signal
-     - at least 281
-     - mV
-     - 557.2
-     - 
-     - 
+     - 73.7
+     - 73.6
+     - 73.8
    * - full_scale_signal
      - at least 562
      - mV
-     - 883.0
-     - 762.7
-     - 995.4
-   * - OUT top for full scale
-     - printed only
-     - V
-     - 1.32
-     - 1.22
-     - 1.41
-   * - column line top for full scale
-     - printed only
-     - V
-     - 1.64
-     - 1.54
-     - 1.74
-   * - VREF
-     - printed only
-     - V
-     - 0.316
-     - 0.359
-     - 0.258
-   * - Cfb (fitted by the noise bench)
-     - printed only
-     - fF
-     - 5.46
-     - 6.75
-     - 4.41
-   * - CTIA loop time constant
-     - printed only
-     - ns
-     - 154
-     - 148
-     - 164
-   * - smallest CTIA margin along the release
+     - 864.7
+     - 752.8
+     - 976.9
+   * - frame_signal
+     - at least 281 (tt)
+     - mV
+     - see the README
+     - 
+     - 
+   * - CTIA margin along the release, S1 open
      - printed only
      - deg
-     - 40.7
-     - 44.0
-     - 44.0
-   * - active power
+     - 20.3
+     - 20.6
+     - 29.7
+   * - unclipped range
      - printed only
-     - uW
-     - 71.0
-     - 65.8
-     - 77.0
+     - fC
+     - 3.63
+     - 3.53
+     - 3.58
 
 Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, resistors and capacitors
 high) and ff_hot (1.89 V, 70 C, resistors and capacitors low). The read noise is
-taken at 70 C at every corner, and the wake rows at 0 C and 70 C.
+taken at 70 C at every corner, and the wake rows at 0 C and 70 C. The
+crossings of these corners, recorded once outside CI, meet every limit
+("Corner crossings").
 
 The read noise is an estimate from the ``.noise`` spectrum of the chain plus
-reset and hold kT/C added analytically. It misses the 60 e- limit at every
-corner, mostly through the bias path's noise; the design notes give the terms.
+the reset, hold and bias-filter kT/C added analytically. The INL and the
+offset sigma miss their limits at ss_cold, and the design notes give what is
+known of the cause.
 
 .. image:: transfer.png
 
-The transfer plot shows OUT above the first read against the photo-charge for
-the nine charges of the ``transfer`` bench at each corner.
+The transfer plot shows OUT above the dark read against the photo-charge for
+the eleven charges of the ``transfer`` bench at each corner.
 
 .. image:: wake.png
 
 The wake plot shows a read of about 400 mV from power-down at tt. The column
 line leaves its parked level at VDDA when TX rises, settles to the signal
 level, falls to the reset level while RST is high, and parks again when TX
-falls. OUT starts at VREF when HOLD rises and is held from cycle 60.
+falls. OUT starts at VREF when HOLD rises, follows the photo-response once S1
+closes at cycle 60 and is held from cycle 84.
 
 Full scale
 ----------
 
-V* sits near 0.6 V, higher than planned, so the full 6.6 fC of signal and dark
-charge does not fit between the reset level and the top of the column line at
-any corner. The column line tops out at the figures in the results table and
-the full-scale output still exceeds the 562 mV that the conversion-gain limit
-asks of 6 fC.
+The 6 fC of signal does not fit between the reset level and the top of the
+column line at any corner: the response leaves its line by 2 % at about
+3.5 fC (the unclipped range above). The full-scale output still exceeds the
+562 mV that the conversion-gain limit asks of 6 fC.
+
+Layout
+------
+
+.. image:: pixel_layout.png
+
+The pixel is 30 by 31.25 um, so 32 pixels abut into a 1 mm column. COL and VCN
+run vertically on metal 2, SEL, RST and VSS horizontally on metal 1, and the
+upper part of the cell is left empty for the photodiode.
+
+.. image:: column_load_layout.png
+
+.. image:: dds_layout.png
+
+The column load (30 by 23 um) and the DDS stage (30 by 121 um, CH1 and CH2 in
+common centroid with a ring of dummies) fit the column pitch.
 
 Plots
 -----
 
 The plots are generated by ``scripts/plot_datasheet.py`` from the ``transfer``
-and ``wake`` runs of a sign-off run.
+and ``wake`` runs of a sign-off run, and the layout pictures by
+``make layout-pictures``.

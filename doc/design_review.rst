@@ -34,9 +34,9 @@ now, or what it still waits for. Figures live in the README's results table.
      - Blocks full_scale_signal, read_noise
      - Cfb budgeted at each capacitor corner, leakage into the photodiode held
        to 0.1 pA, V* at most 0.45 V at ss_cold, 0.2 V load headroom.
-     - ``readout`` bench prints the tops of COL and OUT at every corner. Runs
-       now. Extracted Cfb waits for the pixel layout; the crossings wait for the
-       corners work.
+     - ``readout`` bench prints the tops of COL and OUT at every corner on the
+       extracted pixel. The crossings were run once outside CI and meet every
+       limit.
    * - R3
      - Row select between the cascode and the column line cuts off at 0.85 to
        0.9 V at ss_cold through body effect.
@@ -77,8 +77,9 @@ now, or what it still waits for. Figures live in the README's results table.
      - Blocks dds_offset_sigma
      - Term budgeted, leakage held to 0.1 pA, the offset bench integrates a
        real 1 ms.
-     - ``offset`` bench, 30 samples at each corner. Runs now. The doubled-dark
-       run waits for the corners work.
+     - ``offset`` bench, 30 samples at each corner. The doubled-dark run (4
+       samples at ff_hot, outside CI) puts the Cfb term near 0.2 mV, too small
+       to see against the rest of the spread.
    * - R9
      - Two 1 ms frames with an analog clock take 5 to 10 minutes.
      - Loses CI time
@@ -102,15 +103,16 @@ now, or what it still waits for. Figures live in the README's results table.
        it, and a thick-oxide M4 spreads its leakage by decades.
      - Blocks dds_offset_sigma
      - Column line parked at VDDA in power-down, thin-oxide M4.
-     - ``offset`` bench. Runs now. The 200-sample run of M4 alone waits for the
-       corners work.
+     - ``offset`` bench. The 200-sample run of M4 alone at ff_hot (outside CI)
+       gives 81 fA of junction leakage; the kit models no spread of junction
+       leakage, so it shows none.
    * - R13
      - With caps low at 1.71 V, 6.6 fC needs more swing than the column line has.
      - Loses full scale at the crossings and at ff_hot
      - Cfb chosen for noise; the top of the range compresses there and the
        datasheet says so.
-     - ``readout`` bench prints the tops of COL and OUT. Runs now. Crossings
-       wait for the corners work.
+     - ``readout`` bench prints the tops of COL and OUT and the unclipped range.
+       The crossings were run once outside CI.
    * - R14
      - A partly-on M4 in parallel with Cfb is a lag network that drops the CTIA
        margin to about 20 degrees during the release.
@@ -124,8 +126,9 @@ now, or what it still waits for. Figures live in the README's results table.
      - Blocks dds_offset_sigma
      - The column load parks the column line at VDDA whenever TX is low, not
        only in power-down.
-     - ``offset`` bench runs the parked column. A dark run with the other rows'
-       reads is not built yet and is listed as pending.
+     - ``offset`` bench runs the parked column. The dark run with the other
+       rows read (6 samples at ff_hot, outside CI) gave 11.45 mV of sigma with
+       rows 1 to 31 read unreset after power-up; it is listed as pending.
    * - S2
      - The power-down figure left out VDDD of the 32 row drivers.
      - Blocks powerdown_current
@@ -166,8 +169,8 @@ now, or what it still waits for. Figures live in the README's results table.
        at the knee, where the margin is back above 80 degrees.
      - ``loop`` bench's ladder with S1 open prints the smallest margin
        (``ctia_release_pm_min_deg``) at every corner; the release transient
-       at ss_cold and ff_hot is checked for ringing in the mismatch and
-       start-up runs.
+       at ss_cold and ff_hot, recorded outside CI, shows a 14 to 16 mV kick at
+       the RST edge and one 3 mV overshoot, and no ringing.
    * - R18
      - Cfb was 6.75 fF at ss_cold with caps high, over budget.
      - Blocks read_noise
@@ -203,8 +206,10 @@ now, or what it still waits for. Figures live in the README's results table.
      - The filter switches are nMOS with their gates at VSS while open, so the
        parked masters at VDDA hold them off by about -1 V. SETTLE falls at
        cycle 80, WAKE at 96, and frame 1 after the settle row is not valid.
-     - The held-node droop at ff_hot in power-down is recorded outside CI;
-       the ``frame`` bench runs from power-on.
+     - The held-node droop at ff_hot in power-down, recorded outside CI, is
+       51 uV a millisecond on VBP (about 0.5 pA), over the 10 fA budget: the
+       switches are single short devices, not guarded stacks. It is listed
+       as pending. The ``frame`` bench runs from power-on.
    * - R23
      - The .noise estimate sees a continuous RC and misses the filter's own
        kT/C.

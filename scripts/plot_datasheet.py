@@ -36,7 +36,7 @@ def plot_transfer(runs, out):
         axes.plot(electrons, 1e3 * (output - output[0]), "o-", markersize=3, label=corner)
     axes.set_xlabel("photo-charge (e-)")
     axes.set_ylabel("OUT above the dark read (mV)")
-    axes.set_title("Transfer, schematic, nine charges at raised current")
+    axes.set_title("Transfer, extracted core, eleven charges")
     axes.grid(alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -48,11 +48,11 @@ def plot_wake(runs, out):
     time, waves = read_wrdata(find(runs, "wake", "tt", "wake_row.txt"), WRDATA_SIGNALS)
     start = time[np.argmax(waves["wake"] > 0.9)]
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for name, label in [("col", "column line"), ("out", "OUT"), ("wake", "WAKE"), ("vbp", "VBP")]:
+    for name, label in [("col", "column line"), ("out", "OUT"), ("wake", "WAKE"), ("vbp_m", "VBP master")]:
         axes.plot(1e6 * (time - start), waves[name], label=label)
     axes.set_xlabel("time from WAKE (us)")
     axes.set_ylabel("V")
-    axes.set_title("A 400 mV read from power-down, tt, schematic")
+    axes.set_title("A 400 mV read from power-down, tt, extracted core")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
