@@ -186,7 +186,7 @@ bench, reset test and flow are not built yet.
      - nA
      - 0.42
      - 0.44
-     - see the README
+     - 0.95
    * - ctia_phase_margin
      - at least 60
      - deg
@@ -208,7 +208,7 @@ bench, reset test and flow are not built yet.
    * - frame_signal
      - at least 281 (tt)
      - mV
-     - see the README
+     - 668.8
      - 
      - 
    * - CTIA margin along the release, S1 open

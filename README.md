@@ -28,9 +28,10 @@ each design failure met so far, with its cause and fix, is in
 The pixel, the column load and the DDS stage are drawn in Magic
 (`layout/*.tcl`) and every bench of the column simulates their extraction;
 the row drivers and the column bias are schematics. The figures below come
-from `signoff run signoff/tomlux.toml` on the extraction, at the commit that
-added this table; the frame figure and the CI time come from the `.ci/run` of
-that commit in a clean clone. The worst corner is given.
+from `signoff run signoff/tomlux.toml` on the extraction, in the `.ci/run` of
+commit 42c9636 in a clean clone. The worst corner is given. The sign-off's own
+table calls these figures "on the schematic", because the row drivers and the
+column bias are still schematics.
 
 | Figure | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
@@ -41,10 +42,10 @@ that commit in a clean clone. The worst corner is given.
 | wake_settling | at most 1000 ns | 881.3 ns | ss_cold temp=70 | met |
 | row_time | at most 5000 ns | 4809 ns | ss_cold temp=70 | met |
 | active_power | at most 120 uW | 88.7 uW | tt | met |
-| powerdown_current | at most 100 nA | see the CI run | ff_hot | |
+| powerdown_current | at most 100 nA | 0.953 nA | ff_hot | met |
 | ctia_phase_margin | at least 60 deg | 94.9 deg | ff_hot | met |
 | dds_phase_margin | at least 60 deg | 73.6 deg | ss_cold | met |
-| frame_signal | at least 281 mV | see the CI run | tt | |
+| frame_signal | at least 281 mV | 668.8 mV | tt | met |
 | full_scale_signal | at least 562 mV | 752.8 mV | ss_cold | met |
 | read_noise_stretch | at most 45 (stretch) e- rms | 56.7 e- rms | ss_cold temp=70 | missed, stretch only |
 | model_agreement, sequencer rows | as locked | not measured | | not built yet, pending |
