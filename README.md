@@ -83,7 +83,10 @@ make check     # the tests of the measurement scripts, then every sign-off confi
 (`transfer`, `noise`, `offset`, `wake`, `power`, `loop`, `frame`, `readout`).
 `make crossings` and `make mismatch` run the records kept outside CI, and
 `make layout-pictures` redraws the PNGs of the drawn cells. `.ci/run` installs
-what the build needs and runs `make check`.
+what the build needs and runs `make check`. Its last run in a clean clone took
+47 min 52 s of wall time on 8 cores (the column's sign-off 34 min of it), over
+the 30 minutes that CI aims at. The offset row's 90 runs of 1 ms and the frame
+bench are the longest parts.
 
 ## Layout
 
