@@ -11,6 +11,11 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vphoto photo 0 0.5
 
+* Tighten the truncation tolerance. With the default of 1e-3 the frozen reset
+* level at ss_cold came out up to 16 mV away from its converged value, which
+* read as offset spread; 1e-4 and 1e-5 agree within 0.4 mV.
+.options reltol=1e-4
+
 .control
 save out
 tran 100n 1010.8u 0 1u
