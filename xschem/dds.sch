@@ -101,18 +101,18 @@ C {devices/lab_pin.sym} 20 1590 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {minimum size} 60 1550 0 0 0.2 0.2 {}
 T {switches} 0 1820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1880 0 0 {name=MS1N L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1880 0 0 {name=MS1N L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1850 0 0 {name=l57 sig_type=std_logic lab=COL}
 C {devices/lab_pin.sym} -20 1880 0 0 {name=l58 sig_type=std_logic lab=SHR_BUF}
 C {devices/lab_pin.sym} 20 1910 0 0 {name=l59 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 20 1880 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {lvt because a standard pair leaves COL near 0.8 V unpassed at ss_cold, W=1 so CH1 follows COL near 1 V there, L=0.5 for leakage when COL parks at VDDA} 60 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MS1P L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {lvt because a standard pair leaves COL near 0.8 V unpassed at ss_cold, W=4 because at W=1 Y still sat 12 mV above COL near 1 V at SHS there (2.3 % INL), L=0.5 for leakage when COL parks at VDDA} 60 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MS1P L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1970 0 0 {name=l61 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l62 sig_type=std_logic lab=SHR_BAR}
 C {devices/lab_pin.sym} 20 2030 0 0 {name=l63 sig_type=std_logic lab=COL}
 C {devices/lab_pin.sym} 20 2000 0 0 {name=l64 sig_type=std_logic lab=VDDA}
-T {W=2 so CH1 settles to COL at 1 V by SHS at ss_cold, L=0.5 because at L=0.15 its leakage from the parked COL droops the held OUT at ff_hot} 60 1990 0 0 0.2 0.2 {}
+T {W=8 with MS1N so CH1 settles to COL near 1 V by SHS at ss_cold, standard threshold and L=0.5 because an lvt device leaks 31 nA from the parked COL into the held OUT at ff_hot} 60 1990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2120 0 0 {name=MAZN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2090 0 0 {name=l65 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} -20 2120 0 0 {name=l66 sig_type=std_logic lab=SHS_BUF}
