@@ -136,13 +136,17 @@ proc control {from track feeds} {
 set ta 7.4
 set tb 8.1
 set tc 8.8
+
+# S1 centre, left of the pMOS gate feed at 19.45
+set xs1 17.2
+
 control 1.13 $ta {3.55}
 control 4.87 $tb {2.2}
 control 6.73 $ta {7.55 8.85}
 control 10.47 $tb {6.2 10.2}
 control 12.33 $ta {13.0}
 control 15.13 $tb {19.45}
-control 18.87 $tc {18.0}
+control 18.87 $tc [list $xs1]
 
 # WAKE_BAR climbs to the header gate on metal 4
 rect m3 12.14 [expr {$ta - 0.15}] 20.75 [expr {$ta + 0.15}]
@@ -203,21 +207,66 @@ set hon {w 2 l 0.15 nf 1 m 1 guard 1}
 set hop {w 4 l 0.15 nf 1 m 1 guard 1}
 set small_n {w 0.42 l 0.15 nf 1 m 1 guard 1}
 set small_p {w 0.42 l 0.15 nf 1 m 1 guard 1}
-set s1n {w 1 l 0.5 nf 1 m 1 guard 1}
-set s1p {w 2 l 0.5 nf 1 m 1 guard 1}
 set clamp {w 0.42 l 0.5 nf 1 m 1 guard 1}
 
 column XHO 2.2 nfet_01v8 $hon $hop 0.22 0.22 1.275 2.32 1.87 2.915 $tb 3.55
 column XRF 6.2 nfet_01v8 $small_n $small_p 0.22 0.22 0.485 0.53 1.08 1.125 $tb 7.55
 column XAZ 10.2 nfet_01v8 $small_n $small_p 0.22 0.22 0.485 0.53 1.08 1.125 $tb 8.85
 column XCLAMP 13.0 nfet_01v8 $clamp "" 0.395 0.395 0.485 0 1.08 0 $ta 0
-column XS1 18.0 nfet_01v8_lvt $s1n $s1p 0.395 0.395 0.775 1.32 1.37 1.915 $tc 19.45
 
 # unused upper gate pads of the short-channel switches, filled out to the minimum area
 foreach {xc ny py} {2.2 1.275 2.32 6.2 0.485 0.53 10.2 0.485 0.53} {
     rect m1 [expr {$xc - 0.25}] [expr {$ynb + $ny - 0.115}] [expr {$xc + 0.25}] [expr {$ynb + $ny + 0.115}]
     rect m1 [expr {$xc - 0.25}] [expr {$ypb + $py - 0.115}] [expr {$xc + 0.25}] [expr {$ypb + $py + 0.115}]
 }
+
+# S1: four fingers a device, gates contacted on the outer side only so that
+# the source and drain strips run straight from nMOS to pMOS. The generator
+# centres a one-sided device on its bounding box, not on its diffusion, so
+# each is shifted back onto its row.
+set fingers {-2 -1 0 1 2}
+set yn1 [expr {$ynb - 0.155}]
+set yp1 [expr {$ypb + 0.18}]
+device XS1N nfet_01v8_lvt $xs1 $yn1 w 1 l 0.5 nf 4 m 1 guard 1 topc 0 botc 1
+device XS1P pfet_01v8 $xs1 $yp1 w 2 l 0.5 nf 4 m 1 guard 1 topc 1 botc 0
+
+# join the strips of both devices
+foreach k $fingers {
+    set x [expr {$xs1 + $k * 0.79}]
+    rect m1 [expr {$x - 0.115}] $ynb [expr {$x + 0.115}] $ypb
+}
+
+# nMOS gates joined under the device and fed from below
+set yg [expr {$yn1 - 0.62}]
+rect m1 [expr {$xs1 - 1.415}] [expr {$yg - 0.115}] [expr {$xs1 + 1.415}] [expr {$yg + 0.115}]
+rect m2 [expr {$xs1 - 0.15}] [expr {$tc - 0.15}] [expr {$xs1 + 0.15}] [expr {$yg - 0.06}]
+stack $xs1 [expr {$yg - 0.06}] m1 m2
+
+# nMOS guard ring to VSS
+set yr [expr {$yn1 - 1.13}]
+rect m1 [expr {$xs1 - 0.72}] 9.2 [expr {$xs1 - 0.42}] [expr {$yr + 0.145}]
+square mcon [expr {$xs1 - 0.57}] $yr 0.085
+
+# pMOS gates joined over the device, out to the feed on the right
+set yg [expr {$yp1 + 1.14}]
+rect m1 [expr {$xs1 - 1.415}] [expr {$yg - 0.115}] 19.45 [expr {$yg + 0.115}]
+rect m2 19.3 7.3 19.6 $yg
+stack 19.45 $yg m1 m2
+
+# pMOS guard ring to VDDA
+set yr [expr {$yp1 + 1.655}]
+rect m1 [expr {$xs1 + 0.42}] [expr {$yr - 0.145}] [expr {$xs1 + 0.72}] 20.5
+square mcon [expr {$xs1 + 0.57}] $yr 0.085
+
+# COL on the even strips, Y on the odd ones, each joined on metal 2
+set ycol [expr {$ypb - 0.45}]
+set yy [expr {$ypb + 0.45}]
+foreach k $fingers {
+    set x [expr {$xs1 + $k * 0.79}]
+    stack $x [expr {$k % 2 ? $yy : $ycol}] m1 m2
+}
+rect m2 [expr {$xs1 - 1.73}] [expr {$ycol - 0.15}] [expr {$xs1 + 1.73}] [expr {$ycol + 0.15}]
+rect m2 [expr {$xs1 - 0.94}] [expr {$yy - 0.15}] [expr {$xs1 + 0.94}] [expr {$yy + 0.15}]
 
 # clamp: drain to OUT on a metal 2 stub, source tied to the ring
 rect m1 12.1 [expr {$ynb - 0.15}] 12.605 [expr {$ynb + 0.15}]
@@ -238,11 +287,12 @@ stack 5.3 $t1 m2 m3
 stack 0.65 $t1 m2 m3
 rect m3 0.46 [expr {$t1 - 0.15}] 5.49 [expr {$t1 + 0.15}]
 
-# Y: S1 right strip, from the trunk at the right edge
-rect m2 18.75 $ypb 19.05 $t1
-stack 18.9 $t1 m2 m3
+# Y: S1 right odd strip, from the trunk at the right edge
+set xy [expr {$xs1 + 0.79}]
+rect m2 [expr {$xy - 0.15}] $yy [expr {$xy + 0.15}] $t1
+stack $xy $t1 m2 m3
 stack 29.35 $t1 m2 m3
-rect m3 18.71 [expr {$t1 - 0.15}] 29.54 [expr {$t1 + 0.15}]
+rect m3 [expr {$xy - 0.19}] [expr {$t1 - 0.15}] 29.54 [expr {$t1 + 0.15}]
 
 # OUT: HO right strip, AZ left strip and the clamp drain
 rect m2 2.95 $ypb 3.25 $t2
@@ -262,7 +312,7 @@ stack 11.1 $t3 m2 m4
 
 # ports on the RF and S1 strips
 pin VREF m2 6.95 $ypb 7.25 20.9
-pin COL m2 16.95 $ypb 17.25 20.9
+pin COL m2 [expr {$xs1 - 1.73}] $ycol [expr {$xs1 - 1.43}] 20.9
 
 # Amplifier
 
