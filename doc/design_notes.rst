@@ -308,22 +308,78 @@ drawn pixel's first run read 2.62 % there (schematic wire loads removed). The
 INL is defined over a 400 mV photo-response, so the fit now takes the reads up
 to the first that reaches 400 mV, from eleven charges of 0.25 fC.
 
-INL and offset at ss_cold
--------------------------
+INL at ss_cold: S1 lagged the column line again
+-----------------------------------------------
 
-The sign-off run on the extraction misses two rows at ss_cold that the first
-cut met. The INL is 2.28 % against 2 %: the eleven reads of the ``transfer``
-bench step by 39 to 55 mV for equal charges, and the cause is not found yet.
-The reads fit at tt (0.55 %), ff_hot (1.41 %) and at every crossing (0.96 to
-1.42 %). One attempt moved VREF 100 mV up with a standard-threshold diode,
-on the idea that the DDS output stack loses gain near VREF, and made the INL
-8.2 % (``transfer`` at ss_cold, extraction), so it was dropped.
+The sign-off run on the extraction read an INL of 2.28 % at ss_cold against
+2 %, with steps of 39 to 55 mV between equal charges. Three attempts are
+recorded, each from ``transfer`` at ss_cold.
 
-The offset sigma is 5.05 mV at ss_cold against 3 mV, and 2.02 mV at tt and
-2.36 mV at ff_hot (30 samples a corner). The ``offset`` bench reads the first
-valid frame after the settle row. The suspected cause, not yet shown by a run,
-is that the held VBP is still moving toward its periodic level in that frame:
-the settle row leaves it at the master's level, the shares then pull it to the
-master plus each column's own charge injection and the mismatch of the settle
-row's added devices, and a tenth of that step falls between a release and the
-next transfer. Both rows stand in the pending list with these figures.
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - INL at ss_cold
+     - Netlist
+   * - 1
+     - VREF 100 mV higher, from a standard-threshold diode
+     - 8.2 %, dropped
+     - extraction
+   * - 2
+     - S1's pMOS made lvt, same size
+     - 1.12 %, dropped for its leakage
+     - schematic DDS, extracted pixel and load
+   * - 3
+     - S1 four times wider (nMOS lvt W=4 um, pMOS W=8 um, L=0.5 um)
+     - 1.18 %, kept
+     - schematic DDS, extracted pixel and load
+
+A probe run (CH1's plate Y, COL, VREF and X saved at every read) showed the
+column line stepping evenly to within 3 mV, while the DDS added up to 13 mV
+on the reads whose signal level sat between 1.00 and 1.10 V. At the moment
+SHS fell, Y still sat 7 to 12 mV above COL there: the column line comes down
+from its parked level at VDDA after TX rises, and at 1.71 V and 0 C both
+halves of S1 are near threshold at 1 V. This is the fault of the first cut
+(note above) come back, because the drawn pixel and the longer release left
+COL less time to settle. The same run at ``reltol=1e-4`` gave the same INL
+(2.26 %), so it is not an artefact of the solver.
+
+An lvt pMOS closed the gap, but it leaks 31 nA at V_SG = 0 at ff_hot (W=2 um,
+L=0.5 um, device alone) from COL, parked at VDDA after TX falls, into Y while
+OUT is held, so it was not kept. Four times the width of both halves at
+standard threshold for the pMOS gives 1.18 % at ss_cold, 0.49 % at tt and
+1.43 % at ff_hot with the DDS as schematic. A variant with a short nMOS
+(lvt, W=2 um, L=0.15 um) gave 1.28 % at ss_cold. Drawn as four fingers a
+device, the wider S1 gives 1.19 % at ss_cold on the extraction
+(``signoff sim signoff/tomlux.toml transfer --corner ss_cold``), and the DDS
+passes its own sign-off (DRC, LVS and ``dds_loop``).
+
+What remains of the INL at ss_cold is mostly the first read, whose step is
+40 mV against 47 to 48 mV for the rest. VREF has not settled when SHS falls:
+it is pulled to VSS in power-down and restarted each row, and CH2's plate Z,
+left at the last OUT through power-down, moves it at the next wake. VREF at
+the end of SHS therefore depends on the previous row's OUT, by -2.5 to
++2 mV over the transfer bench at ss_cold, a row-to-row crosstalk of about
+0.4 % of the step. A clamp of Z to VSS in power-down did not remove it
+(1.16 %), because X still floats at a level set by the last OUT. Resetting X
+and Z in power-down, or holding VREF through power-down, is the next step;
+it is not built.
+
+Offset at ss_cold was the solver's, not the circuit's
+-----------------------------------------------------
+
+The offset sigma read 5.05 mV at ss_cold against 3 mV in the sign-off run,
+with two samples 15 mV away from the rest. A probe run of 16 samples showed
+that OUT follows the column line's difference between signal and reset to
+0.4 mV sigma, and that the outliers came from the frozen reset level of row 0
+moving by -18 and +12 mV between the frame-1 and frame-2 releases. Rerun at
+tighter truncation tolerance, sample 8 gave 471.03 mV at the default
+``reltol`` of 1e-3, 455.14 mV at 1e-4 and 455.53 mV at 1e-5, and sample 14
+gave 448.77, 451.10 and 451.56 mV. The ``offset`` bench now runs at
+``reltol=1e-4``, which takes about 1.7 times as long. It gives 1.83 mV from
+30 samples at ss_cold (451.1 to 459.0 mV) with the extracted core as drawn
+before S1 was widened (``signoff sim signoff/tomlux.toml offset --corner
+ss_cold --samples 30 -j 3``). The held VBP moved by -23 to +14 uV between the
+two releases in that probe run, so the start-up drift suspected before is
+not what set the spread.
