@@ -7,7 +7,7 @@
 + OUT
 
 * column bias, shared load and DDS
-xbias IBIAS WAKE TX SETTLE VBP VCP VCN VBD VCD VBR VREF VDDA VSS column_bias
+xbias IBIAS WAKE TX SETTLE HOLD VBP VCP VCN VBD VCD VBR VREF VDDA VSS column_bias
 xload COL TX WAKE VBP VCP VDDA VSS column_load
 xdds COL SHS SHR HOLD WAKE VBD VCD VREF OUT VDDA VSS dds
 
