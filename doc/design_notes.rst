@@ -383,3 +383,82 @@ before S1 was widened (``signoff sim signoff/tomlux.toml offset --corner
 ss_cold --samples 30 -j 3``). The held VBP moved by -23 to +14 uV between the
 two releases in that probe run, so the start-up drift suspected before is
 not what set the spread.
+
+Passive guards could not hold the held nodes to 10 fA
+-----------------------------------------------------
+
+The held VBP lost about 0.5 pA at ff_hot in power-down through the junctions
+of its single short switches, and a device check put about 70 fA on every
+minimal n+ diffusion at 1 V there. A guard made of the sample capacitor alone
+cannot work: the junction current saturates after a few tens of mV of
+reverse bias, so the guard must stay within about 5 mV of the held node for
+the whole millisecond, and the sample capacitor's own 70 fA would move its
+30 fF by volts in that time.
+
+Each held node is now reached by one minimum standard-threshold nMOS in its
+own p-well, whose body is the sample node, so the held side of the junction
+has no bias across it. The share closes only while HOLD is high and TX low
+(cycles 86 to 96) and in the settle row, and the settle bypass switches were
+removed. In power-down a unity-gain amplifier of about 0.65 nA at ff_hot,
+biased by the leakage of an ungated lvt pMOS, holds the sample node at the
+held level through a small switch; a cascoded mirror brought its offset from
+about -4 mV to -0.2 mV (VBP) and -0.3 mV (VCN). The p-well to deep n-well
+diode is left out of the schematic, because it made the column's transient
+crawl. Its leak lands on the sample node, which the guard supplies.
+
+The droop bench (``signoff sim tests/mismatch/mismatch.toml held_droop
+--corner ff_hot --samples 0 -j 1``, held nodes as schematic) now measures from
+1020 to 2020 us, because the +815 uV that VCN first showed was not leakage.
+The 32 pixels' cascode sources relax towards VDDA after the row and pull VCN
+up through the cascodes' gate capacitance for about 1 ms at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - VBP droop, leak
+     - VCN droop, leak
+     - Guard offset VBP, VCN
+   * - single short switches (before)
+     - ff_hot
+     - -50.8 uV, -508 fA
+     - +773 uV, +3.9 pA (window 20 to 1020 us)
+     - none
+   * - simple guard amplifier
+     - ff_hot
+     - -1.3 uV, -13 fA
+     - +915 uV (pixel coupling, old window)
+     - -5.45 mV, -6.41 mV
+   * - longer amplifier devices
+     - ff_hot
+     - -0.9 uV, -9 fA
+     - -3.3 uV, -17 fA
+     - -3.77 mV, -4.51 mV
+   * - cascoded mirror (kept)
+     - ff_hot
+     - -0.2 uV, -2 fA
+     - -1.8 uV, -9 fA
+     - -0.24 mV, -0.34 mV
+   * - cascoded mirror
+     - tt
+     - +1.7 uV, +17 fA
+     - +142.9 uV, +714 fA
+     - +34 mV, +16 mV
+   * - cascoded mirror
+     - ss_cold
+     - -1.2 uV, -12 fA
+     - +92.3 uV, +462 fA
+     - +4.3 mV, -5.6 mV
+
+The budget of 10 fA at ff_hot is met on both nodes. About 5 fA of the VCN
+figure there is the dark-current ramp of the pixels coupling into VCN (a run
+with the dark current off gave -11 fA instead of -17 fA). At tt and ss_cold
+the guard amplifier's leakage bias is far weaker, its offset is larger, and
+the VCN figures are still set by the slower relaxation of the pixels'
+cascode sources; that cause is inferred and not probed. No mismatch run of
+the guard was made; about 2 mV of random guard offset would give roughly
+4 fA sigma at ff_hot. With the change the power-down current at ff_hot is
+2.30 nA (was 0.953 nA), and at tt the read noise is 51.65 e-, the worst wake
+settling 852.4 ns and the offset sigma 1.87 mV over 30 samples (each from
+``signoff sim signoff/tomlux.toml BENCH`` at that corner, extracted core).

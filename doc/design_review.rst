@@ -203,13 +203,14 @@ now, or what it still waits for. Figures live in the README's results table.
      - The held VBP leaks through its filter switch in power-down and drifts
        from frame to frame.
      - Offset in the first frames, and drift when the frame time changes
-     - The filter switches are nMOS with their gates at VSS while open, so the
-       parked masters at VDDA hold them off by about -1 V. SETTLE falls at
-       cycle 80, WAKE at 96, and frame 1 after the settle row is not valid.
-     - The held-node droop at ff_hot in power-down, recorded outside CI, is
-       51 uV a millisecond on VBP (about 0.5 pA), over the 10 fA budget: the
-       switches are single short devices, not guarded stacks. It is listed
-       as pending. The ``frame`` bench runs from power-on.
+     - Each held node is reached by one switch in its own p-well, whose body
+       is the sample node. The share closes only in cycles 86 to 96 and in
+       the settle row, and in power-down a guard amplifier holds the sample
+       node at the held level. SETTLE falls at cycle 80, WAKE at 96, and
+       frame 1 after the settle row is not valid.
+     - The held-node droop at ff_hot in power-down, recorded outside CI
+       (``held_droop``), is -2 fA on VBP and -9 fA on VCN, within the 10 fA
+       budget. The ``frame`` bench runs from power-on.
    * - R23
      - The .noise estimate sees a continuous RC and misses the filter's own
        kT/C.
