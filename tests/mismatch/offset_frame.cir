@@ -1,4 +1,4 @@
-Tomlux offset with the other rows read during the integration
+Tomlux offset with every row read for two frames before row 0
 
 .param row_start=6u row_period=31.25u frame_period=1000u
 
@@ -13,10 +13,38 @@ vddd vddd 0 {vddd}
 vphoto photo 0 0.5
 
 .control
-save out
-tran 100n 1010.8u
-meas tran out_held find v(out) at=1010.5u
+save out xcol.col xcol.vbp xcol.vcn
+tran 100n 2010.8u
+
+* Take row 0 in frame 3 as the figure, since the other rows' first reads after
+* power-up start from islands that were never reset.
+meas tran out_held find v(out) at=2010.5u
 let dds_offset_mv = 1000*out_held
 echo "dds_offset_mv = $&dds_offset_mv"
+
+* show row 0 one frame earlier
+meas tran out_frame2 find v(out) at=1010.5u
+let out_frame2_mv = 1000*out_frame2
+echo "out_frame2_mv = $&out_frame2_mv"
+
+* sample COL and the held biases at row 0's signal and reset samples
+meas tran col_signal find v(xcol.col) at=2006.99u
+meas tran col_reset find v(xcol.col) at=2010.19u
+meas tran vbp_reset find v(xcol.vbp) at=2010.19u
+meas tran vcn_reset find v(xcol.vcn) at=2010.19u
+meas tran vbp_frame2 find v(xcol.vbp) at=1010.19u
+meas tran vcn_frame2 find v(xcol.vcn) at=1010.19u
+let col_signal_mv = 1000*col_signal
+let col_reset_mv = 1000*col_reset
+let vbp_reset_mv = 1000*vbp_reset
+let vcn_reset_mv = 1000*vcn_reset
+let vbp_frame2_mv = 1000*vbp_frame2
+let vcn_frame2_mv = 1000*vcn_frame2
+echo "col_signal_mv = $&col_signal_mv"
+echo "col_reset_mv = $&col_reset_mv"
+echo "vbp_reset_mv = $&vbp_reset_mv"
+echo "vcn_reset_mv = $&vcn_reset_mv"
+echo "vbp_frame2_mv = $&vbp_frame2_mv"
+echo "vcn_frame2_mv = $&vcn_frame2_mv"
 .endc
 .end
