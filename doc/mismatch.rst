@@ -80,13 +80,13 @@ and DDS) and the row driver and column bias as schematics.
      - met, see note 2
      - schematic devices
      - ``signoff sim tests/mismatch/mismatch.toml cfb --corner tt --samples 200 -j 2``
-   * - Offset, other 31 rows read during the 1 ms, ff_hot, 6 samples (cut from 30)
+   * - Offset, other 31 rows read for two frames, row 0 in the third, ff_hot, 12 samples (cut from 30)
      - sigma of OUT
-     - 11.45 mV (mean about 400 mV)
+     - 11.17 mV (391.2 to 439.3 mV)
      - 3 mV (specification)
      - **missed**, see note 3
      - extracted
-     - ``signoff sim tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 6 -j 2``
+     - ``signoff sim tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 12 -j 2 --out build/mismatch/offset_frame``
    * - Offset, 1 pA dark current on row 0, ff_hot, 4 samples (cut from 30)
      - sigma of OUT
      - 2.29 mV (563.5 to 568.8 mV)
@@ -154,17 +154,102 @@ Notes on the results
    which would give about 1.1 % for the pair. The budget is met with the kit's
    own figure, and with a wide margin only because of it.
 
-3. The limit of the specification is missed by a factor of almost four, on
-   six samples (386.7 to 416.1 mV). With only row 0 read (the ``offset`` row
-   below) OUT sits at about 433 mV, so reading the other rows also moves OUT
-   down by about 30 mV. The cause was not found in the time of this run.
-   Note that rows 1 to 31 are read here for the first time after power-up, so
-   their islands start from ``.ic`` values that were never reset and their
-   first signal samples saturate COL. In a steady frame each of them would
-   have been reset one frame earlier. A bench that runs two frames and reads
-   row 0 at 2 ms would remove that doubt, at about twice the run time (one
-   sample of this bench takes about 7 minutes). The held VBP and VCN, which
-   are connected in every row, are the first nodes to probe.
+3. The bench reads every row in turn for two frames, row k in slot k of each
+   1 ms frame with its own 0.5 pA of dark current, and takes OUT of row 0 in the
+   third frame, 2 ms after its first reset. Every read during that last
+   integration is of a row that was reset one frame earlier, so none of them
+   starts from an unreset island or saturates COL. The column is the
+   extraction of the pixel, column load and DDS, with the row driver and column
+   bias as schematics. The limit of the specification is still missed by a
+   factor of almost four, 11.17 mV on 12 samples with a mean of 409.1 mV, and
+   6.18 mV without sample 8. The bench also prints OUT of row 0 in the second
+   frame (``out_frame2_mv``), which is the read of the earlier one-frame bench.
+   Its samples 1 to 6 repeat that bench's 386.7 to 416.1 mV exactly, and all
+   12 give a sigma of 9.46 mV. From the second frame to the third, OUT moves
+   by -10.4 to +30.4 mV, so two frames may not reach a steady state.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - OUT, third frame (mV)
+        - OUT, second frame (mV)
+        - COL swing, third frame (mV)
+      * - 1
+        - 402.9
+        - 395.7
+        - 135.6
+      * - 2
+        - 413.0
+        - 408.4
+        - 141.2
+      * - 3
+        - 403.5
+        - 389.7
+        - 133.0
+      * - 4
+        - 412.3
+        - 405.1
+        - 144.1
+      * - 5
+        - 403.2
+        - 386.7
+        - 135.9
+      * - 6
+        - 407.3
+        - 416.1
+        - 137.8
+      * - 7
+        - 408.1
+        - 398.2
+        - 138.3
+      * - 8
+        - 439.3
+        - 408.8
+        - 169.8
+      * - 9
+        - 409.1
+        - 399.9
+        - 139.6
+      * - 10
+        - 391.2
+        - 401.5
+        - 123.2
+      * - 11
+        - 411.4
+        - 409.6
+        - 144.5
+      * - 12
+        - 408.5
+        - 387.4
+        - 138.0
+
+   OUT equals COL's swing from the signal sample to the reset sample of row 0
+   plus 269.1 mV, with a sigma of 1.5 mV on that difference, so the DDS stage
+   adds little. The reset level of COL is tight (629.9 to 643.8 mV, sigma
+   3.7 mV) and does not follow OUT. The signal sample spreads (756.7 to
+   802.6 mV, sigma 11.4 mV) and follows OUT with a correlation of 0.95, and
+   COL has settled to about 1 mV when it is taken. The held VBP and VCN move
+   by less than 1 mV and 5 mV from the second frame to the third. Sample 8,
+   the high one, has the lowest VBP (822.6 mV) and the highest VCN (954.7 mV).
+
+   Samples 1 and 8 were probed further by running this bench and the
+   ``offset`` bench by hand with their seeds. With only row 0 read, the swing
+   is 168.6 mV in sample 1 and 163.3 mV in sample 8, against 127.8 and
+   138.5 mV in the second frame here. PD of row 0 just before its read is the
+   same in both benches to within 0.1 mV, and between reads it falls at the
+   rate of the dark current with no step larger than 0.1 mV. What differs is
+   inside the pixel of row 0. Each read of another row pulls COL down to 0.53
+   to 0.64 V, which drags the node between M1 and the cascode M2 down through
+   M2, and the node recovers only slowly until the next read. At the end of
+   the integration it is 33 mV lower, and the source of M1 8 mV lower, than
+   with row 0 alone. At the same PD voltage this means that the PD node holds
+   about 0.13 fC more charge (34 mV of swing on Cfb), although the only
+   conducting paths into PD are the dark current and M4, which is held off.
+   The difference therefore comes either from a path that these probes do not
+   show, or from the simulator's charge error on the floating PD node, which
+   follows every 1.3 V step of COL through Cfb. The column-line disturbance of
+   the other rows' reads is the lead to follow.
 
 4. The doubled dark run and the ``offset`` run share seeds 1 and 2, so
    their first two samples have the same mismatch. The extra 0.5 fC moves

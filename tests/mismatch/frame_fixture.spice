@@ -1,6 +1,6 @@
 * Tomlux column fixture with every row driven
 
-* logic inputs through a driver's source impedance
+* drive the logic inputs through a driver's source impedance
 rwake wake_drive wake 200
 rsettle settle_drive settle 200
 rtx tx_drive tx 200
@@ -9,26 +9,26 @@ rshr shr_drive shr 200
 rhold hold_drive hold 200
 rrst_end rst_end_drive rst_end 200
 
-* bias current from the chip's bias generator, enabled with WAKE
+* enable the bias current with WAKE
 vbias_supply bias_supply 0 {vdd}
 bibias bias_supply ibias i={5u}*max(0, min(1, v(bias_enable)/{vddd}))
 rbias_shunt ibias 0 10meg
 
-* column under test
+* place the column
 xcol vdda vddd 0 ibias wake settle tx shs shr hold rst_end
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15 rst16 rst17 rst18 rst19 rst20 rst21 rst22 rst23 rst24 rst25 rst26 rst27 rst28 rst29 rst30 rst31
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16 pd17 pd18 pd19 pd20 pd21 pd22 pd23 pd24 pd25 pd26 pd27 pd28 pd29 pd30 pd31
 + out tomlux_column
 
-* DDS output load
+* load the DDS output
 xload_out out 0 sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 MF=1
 
-* row 0 takes its current from photo, in volts read as pA
+* light row 0 from photo, in volts read as pA
 xrow0 sel0 rst0 pd0 frame_row slot=0 dark=0
 gphoto0 pd0 0 photo 0 1e-12
 
-* rows 1 to 31 in the dark
+* keep rows 1 to 31 dark
 xrow1 sel1 rst1 pd1 frame_row slot=1
 xrow2 sel2 rst2 pd2 frame_row slot=2
 xrow3 sel3 rst3 pd3 frame_row slot=3
@@ -61,8 +61,7 @@ xrow29 sel29 rst29 pd29 frame_row slot=29
 xrow30 sel30 rst30 pd30 frame_row slot=30
 xrow31 sel31 rst31 pd31 frame_row slot=31
 
-* Start every photodiode near the reset level, because a deselected one has no
-* DC path.
+* Start every photodiode at 0.4 V, because a deselected one has no DC path.
 .ic v(pd0)=0.4 v(pd1)=0.4 v(pd2)=0.4 v(pd3)=0.4 v(pd4)=0.4 v(pd5)=0.4 v(pd6)=0.4 v(pd7)=0.4
 + v(pd8)=0.4 v(pd9)=0.4 v(pd10)=0.4 v(pd11)=0.4 v(pd12)=0.4 v(pd13)=0.4 v(pd14)=0.4 v(pd15)=0.4
 + v(pd16)=0.4 v(pd17)=0.4 v(pd18)=0.4 v(pd19)=0.4 v(pd20)=0.4 v(pd21)=0.4 v(pd22)=0.4 v(pd23)=0.4

@@ -7,7 +7,7 @@ Tomlux offset with every row read for two frames before row 0
 .include bench/row_controls.spice
 .include tests/mismatch/frame_rows.spice
 
-* supplies
+* power the column
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vphoto photo 0 0.5
