@@ -362,9 +362,12 @@ left at the last OUT through power-down, moves it at the next wake. VREF at
 the end of SHS therefore depends on the previous row's OUT, by -2.5 to
 +2 mV over the transfer bench at ss_cold, a row-to-row crosstalk of about
 0.4 % of the step. A clamp of Z to VSS in power-down did not remove it
-(1.16 %), because X still floats at a level set by the last OUT. Resetting X
-and Z in power-down, or holding VREF through power-down, is the next step;
-it is not built.
+(1.16 %), because X still floats at a level set by the last OUT. A netlist test
+that also keeps AZ and RF closed while WAKE is low (a NOR of SHS and WAKE_BAR
+in the SHS driver, so X and Z start every row from VSS) made VREF at the end
+of SHS constant to 0.1 mV and the INL 0.19 % at ss_cold (1.40 % at ff_hot),
+with the DDS as schematic. It is not yet drawn or signed off, so the DDS in
+the project does not have it.
 
 Offset at ss_cold was the solver's, not the circuit's
 -----------------------------------------------------
@@ -383,6 +386,13 @@ before S1 was widened (``signoff sim signoff/tomlux.toml offset --corner
 ss_cold --samples 30 -j 3``). The held VBP moved by -23 to +14 uV between the
 two releases in that probe run, so the start-up drift suspected before is
 not what set the spread.
+
+The two-frame run with all 32 rows read (``offset_frame``, ff_hot, 12 samples,
+default tolerance) gave 11.17 mV. Two of its samples rerun at ``reltol=1e-4``
+moved from 391.2 to 433.1 mV (sample 10) and from 439.3 to 440.2 mV
+(sample 8), so that figure too is set by solver error. The deck now runs at
+1e-4; its 12 samples at that tolerance, about 25 minutes each, are not rerun
+yet, and ``dark_with_other_rows`` stays pending.
 
 Passive guards could not hold the held nodes to 10 fA
 -----------------------------------------------------

@@ -12,6 +12,10 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vphoto photo 0 0.5
 
+* Tighten the truncation tolerance as the offset bench does. At the default
+* of 1e-3, sample 10 read 391.2 mV and 433.1 mV at 1e-4.
+.options reltol=1e-4
+
 .control
 save out xcol.col xcol.vbp xcol.vcn
 tran 100n 2010.8u
