@@ -63,14 +63,20 @@ set width 30.0
 set yn 2.2
 set yp 5.2
 set pitch 2.8
+set ta 7.4
+set tb 8.1
+set tc 8.8
 
 # Supply rails
-pin VSS m1 0.2 1.06 22.8 1.35
-pin VDDA m1 0.2 6.3 22.8 6.6
-rect nwell 0.37 3.685 [expr {1.6 + 6 * $pitch + 1.23}] 6.715
+pin VSS m1 0.2 1.06 28.4 1.35
+pin VDDA m1 0.2 6.3 28.4 6.6
+rect nwell 0.37 3.685 [expr {1.6 + 9 * $pitch + 1.23}] 6.715
 
 # Each inverter: nMOS under pMOS, gates joined on metal 1. A mirrored one has
 # its output on the right and its input fed from the left at the link height.
+# The gated columns past the supply straps turn XINV_SHS1 and XINV_SHR1 into
+# NORs with WAKE_BAR. The pMOS source of each joins the pMOS drain of its
+# inverter instead of the ring, and its gate is fed from the WAKE_BAR track.
 set inverters {
     0 XINV_HOLD1 normal
     1 XINV_HOLD2 mirrored
@@ -79,16 +85,20 @@ set inverters {
     4 XINV_WAKE1 normal
     5 XINV_SHR1 normal
     6 XINV_SHR2 mirrored
+    8 XSHS1W gated
+    9 XSHR1W gated
 }
 foreach {k name side} $inverters {
     set xc [expr {1.6 + $k * $pitch}]
-    set s [expr {$side eq "normal" ? -1 : 1}]
+    set s [expr {$side eq "mirrored" ? 1 : -1}]
     device ${name}N nfet_01v8 $xc $yn w 0.42 l 0.15 nf 1 m 1 guard 1
     device ${name}P pfet_01v8 $xc $yp w 0.84 l 0.5 nf 1 m 1 guard 1
 
     # tie the supply side to the guard ring, and the ring to its rail
     rect li [expr {$xc - $s * 0.2}] [expr {$yn - 0.1}] [expr {$xc - $s * 0.8}] [expr {$yn + 0.1}]
-    rect li [expr {$xc - $s * 0.4}] [expr {$yp - 0.1}] [expr {$xc - $s * 0.95}] [expr {$yp + 0.1}]
+    if {$side ne "gated"} {
+        rect li [expr {$xc - $s * 0.4}] [expr {$yp - 0.1}] [expr {$xc - $s * 0.95}] [expr {$yp + 0.1}]
+    }
     foreach dx {-0.4 0.4} {
         square mcon [expr {$xc + $dx}] [expr {$yn - 0.995}] 0.085
         square mcon [expr {$xc + $dx}] [expr {$yp + 1.25}] 0.085
@@ -100,7 +110,9 @@ foreach {k name side} $inverters {
 
     # output strip on metal 2
     stack [expr {$xc + $s * 0.22}] $yn m1 m2
-    stack [expr {$xc + $s * 0.395}] $yp m1 m2
+    if {$name ni {XINV_SHS1 XINV_SHR1}} {
+        stack [expr {$xc + $s * 0.395}] $yp m1 m2
+    }
     set xo [expr {$xc + $s * 0.47}]
     rect m2 [expr {$xo - 0.15}] [expr {$yn - 0.16}] [expr {$xo + 0.15}] [expr {$yp + 1.6}]
 
@@ -109,6 +121,11 @@ foreach {k name side} $inverters {
         stack $xc 3.3 m1 m2
         rect m2 [expr {$xc - 0.16}] 3.15 [expr {$xc + 0.75}] 3.45
         rect m2 [expr {$xc + 0.45}] 0 [expr {$xc + 0.75}] 3.45
+    } elseif {$side eq "gated"} {
+        stack $xc 3.3 m1 m2
+        rect m2 [expr {$xc - 0.16}] 3.15 [expr {$xc + 0.75}] 3.45
+        rect m2 [expr {$xc + 0.45}] 3.15 [expr {$xc + 0.75}] $ta
+        stack [expr {$xc + 0.6}] $ta m2 m3
     } else {
         stack $xc 4.1 m1 m2
         rect m2 [expr {$xc - $pitch - 0.62}] 3.95 [expr {$xc + 0.16}] 4.25
@@ -118,6 +135,32 @@ pin HOLD m2 1.9 0 2.5 0.6
 pin SHS m2 7.5 0 8.1 0.6
 pin WAKE m2 13.1 0 13.7 0.6
 pin SHR m2 15.9 0 16.5 0.6
+
+# Join an inverter at xi and its gated column at xg into a NOR, the series
+# node on a metal 3 track at yseries and the output on one at yout
+proc nor {xi xg yseries yout} {
+    global yp
+
+    # series node between the two pMOS
+    set xa [expr {$xi - 1.2}]
+    set xb [expr {$xg + 1.25}]
+    rect m1 [expr {$xa - 0.16}] [expr {$yp - 0.15}] [expr {$xi - 0.4}] [expr {$yp + 0.15}]
+    rect m1 [expr {$xg + 0.28}] [expr {$yp - 0.15}] [expr {$xb + 0.16}] [expr {$yp + 0.15}]
+    foreach x [list $xa $xb] {
+        if {$yseries != $yp} {
+            rect m1 [expr {$x - 0.16}] $yseries [expr {$x + 0.16}] $yp
+        }
+        stack $x $yseries m1 m3
+    }
+    rect m3 [expr {$xa - 0.165}] [expr {$yseries - 0.15}] [expr {$xb + 0.165}] [expr {$yseries + 0.15}]
+
+    # output between the two strips
+    stack [expr {$xi - 0.47}] $yout m2 m3
+    stack [expr {$xg - 0.47}] $yout m2 m3
+    rect m3 [expr {$xi - 0.635}] [expr {$yout - 0.15}] [expr {$xg - 0.285}] [expr {$yout + 0.15}]
+}
+nor [expr {1.6 + 2 * $pitch}] [expr {1.6 + 8 * $pitch}] $yp 2.7
+nor [expr {1.6 + 5 * $pitch}] [expr {1.6 + 9 * $pitch}] 4.55 3.9
 
 # Channel to the switch gates, verticals on metal 2 and tracks on metal 3
 
@@ -133,9 +176,6 @@ proc control {from track feeds} {
         stack $x $track m2 m3
     }
 }
-set ta 7.4
-set tb 8.1
-set tc 8.8
 
 # S1 centre, left of the pMOS gate feed at 19.45
 set xs1 17.2
@@ -148,8 +188,8 @@ control 12.33 $ta {13.0}
 control 15.13 $tb {19.45}
 control 18.87 $tc [list $xs1]
 
-# WAKE_BAR climbs to the header gate on metal 4
-rect m3 12.14 [expr {$ta - 0.15}] 20.75 [expr {$ta + 0.15}]
+# WAKE_BAR climbs to the header gate on metal 4 and runs on to the gated columns
+rect m3 12.14 [expr {$ta - 0.15}] [expr {1.6 + 9 * $pitch + 0.79}] [expr {$ta + 0.15}]
 stack 20.5 $ta m3 m4
 
 # Switches HO, RF, AZ, clamp and S1

@@ -19,7 +19,7 @@ T {switch drivers} 0 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPSHS1 L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=SHS}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=SHS_BAR}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=SHS_MID}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDDA}
 T {drives AZ and RF pMOS, L=0.5 because an L=0.15 pMOS leaks 18 nA at ff_hot in power-down} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MNSHS1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -28,6 +28,18 @@ C {devices/lab_pin.sym} -20 120 0 0 {name=l6 sig_type=std_logic lab=SHS}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {minimum size} 60 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPSHS1W L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l113 sig_type=std_logic lab=SHS_MID}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l114 sig_type=std_logic lab=WAKE_BAR}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l115 sig_type=std_logic lab=SHS_BAR}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l116 sig_type=std_logic lab=VDDA}
+T {NOR with WAKE_BAR, so AZ and RF stay closed in power-down and X and Z bring no charge from the last row's OUT into VREF at wake} 860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 120 0 0 {name=MNSHS1W L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 90 0 0 {name=l117 sig_type=std_logic lab=SHS_BAR}
+C {devices/lab_pin.sym} 780 120 0 0 {name=l118 sig_type=std_logic lab=WAKE_BAR}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 120 0 0 {name=l120 sig_type=std_logic lab=VSS}
+T {minimum size} 860 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=MPSHS2 L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l9 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l10 sig_type=std_logic lab=SHS_BAR}
@@ -43,7 +55,7 @@ T {minimum size} 60 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MPSHR1 L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l17 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l18 sig_type=std_logic lab=SHR}
-C {devices/lab_pin.sym} 20 510 0 0 {name=l19 sig_type=std_logic lab=SHR_BAR}
+C {devices/lab_pin.sym} 20 510 0 0 {name=l19 sig_type=std_logic lab=SHR_MID}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l20 sig_type=std_logic lab=VDDA}
 T {drives S1 pMOS} 60 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNSHR1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -52,6 +64,18 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l22 sig_type=std_logic lab=SHR}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {minimum size} 60 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 480 0 0 {name=MPSHR1W L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 450 0 0 {name=l121 sig_type=std_logic lab=SHR_MID}
+C {devices/lab_pin.sym} 780 480 0 0 {name=l122 sig_type=std_logic lab=WAKE_BAR}
+C {devices/lab_pin.sym} 820 510 0 0 {name=l123 sig_type=std_logic lab=SHR_BAR}
+C {devices/lab_pin.sym} 820 480 0 0 {name=l124 sig_type=std_logic lab=VDDA}
+T {NOR with WAKE_BAR, so S1 also stays closed in power-down. With X held at OUT, an open S1 leaks from the parked COL into CH1 for the whole power-down (1.37 nA at ff_hot, against 0.92 nA with S1 closed)} 860 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MNSHR1W L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l125 sig_type=std_logic lab=SHR_BAR}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l126 sig_type=std_logic lab=WAKE_BAR}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l128 sig_type=std_logic lab=VSS}
+T {minimum size} 860 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MPSHR2 L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l25 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l26 sig_type=std_logic lab=SHR_BAR}
