@@ -362,12 +362,16 @@ left at the last OUT through power-down, moves it at the next wake. VREF at
 the end of SHS therefore depends on the previous row's OUT, by -2.5 to
 +2 mV over the transfer bench at ss_cold, a row-to-row crosstalk of about
 0.4 % of the step. A clamp of Z to VSS in power-down did not remove it
-(1.16 %), because X still floats at a level set by the last OUT. A netlist test
-that also keeps AZ and RF closed while WAKE is low (a NOR of SHS and WAKE_BAR
-in the SHS driver, so X and Z start every row from VSS) made VREF at the end
-of SHS constant to 0.1 mV and the INL 0.19 % at ss_cold (1.40 % at ff_hot),
-with the DDS as schematic. It is not yet drawn or signed off, so the DDS in
-the project does not have it.
+(1.16 %), because X still floats at a level set by the last OUT. The DDS now keeps AZ and RF
+closed while WAKE is low (a NOR of SHS and WAKE_BAR in the SHS driver), so X
+and Z start every row from VSS. S1 is closed in power-down too (the same NOR
+in the SHR driver), because with X held at VSS the open S1 leaked from the
+parked COL into CH1 and the power-down current at ff_hot rose to 1.373 nA.
+With both, VREF at the end of SHS is constant to 0.1 mV, the INL is 0.237 %
+at ss_cold and 1.35 % at ff_hot, the worst wake settling at tt is 836.6 ns and
+the power-down current at ff_hot 0.919 nA (``signoff sim signoff/tomlux.toml
+BENCH`` at each corner, extracted DDS, before the guarded held nodes were
+merged), and the DDS passes its own sign-off.
 
 Offset at ss_cold was the solver's, not the circuit's
 -----------------------------------------------------
