@@ -246,10 +246,17 @@ Notes on the results
    with row 0 alone. At the same PD voltage this means that the PD node holds
    about 0.13 fC more charge (34 mV of swing on Cfb), although the only
    conducting paths into PD are the dark current and M4, which is held off.
-   The difference therefore comes either from a path that these probes do not
-   show, or from the simulator's charge error on the floating PD node, which
-   follows every 1.3 V step of COL through Cfb. The column-line disturbance of
-   the other rows' reads is the lead to follow.
+   The difference is largely the simulator's charge error on the floating PD
+   node, which follows every 1.3 V step of COL through Cfb. With
+   ``reltol=1e-4`` and ``chgtol=1e-16`` added before the transient (the
+   default ``chgtol`` of 10 fC is far above the 0.5 fC of dark charge),
+   sample 1 reads 422.2 mV in the second frame and 425.5 mV in the third, and
+   sample 8 reads 443.2 and 440.7 mV. The frame-to-frame change drops to
+   3.3 mV or less and sample 1 moves up by 23 mV, so the figure of the table
+   is set mostly by numerical error. The two samples still differ by 15 mV,
+   which leaves the 3 mV limit in doubt. The tighter run takes about 48
+   minutes for each sample, and the ``offset`` bench has not been rerun with
+   the same tolerances.
 
 4. The doubled dark run and the ``offset`` run share seeds 1 and 2, so
    their first two samples have the same mismatch. The extra 0.5 fC moves
