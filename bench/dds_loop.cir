@@ -35,7 +35,7 @@ xcolumn col 0 sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1
 .param column_level=0.6 column_resistance=27k
 
 * bias and DDS under test, driving 500 fF
-xbias ibias wake tx settle vbp vcp vcn vbd vcd vbr vref vdda 0 column_bias
+xbias ibias wake tx settle hold vbp vcp vcn vbd vcd vbr vref vdda 0 column_bias
 xdds col shs shr hold wake vbd vcd vref out vdda 0 dds
 xload_out out 0 sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 MF=1
 
