@@ -18,6 +18,10 @@ vphoto photo 0 0.5
 
 .control
 save out
+* At reltol 1e-4 the power-down operating point fails gmin and source
+* stepping, which took about 380 of 520 s per run before ngspice fell back to
+* its transient operating point. Go to that fallback at once.
+optran 1 0 0 100n 10u 0
 tran 100n 1010.8u 0 1u
 meas tran out_held find v(out) at=1010.5u
 let dds_offset_mv = 1000*out_held

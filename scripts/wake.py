@@ -17,10 +17,16 @@ WRDATA_SIGNALS = SIGNALS + HIGH_PARKED[:-1] + LOW_PARKED
 
 
 def last_outside(time, values, level, band, start, stop):
-    """Last time in [start, stop] at which a waveform is outside level +- band."""
+    """Time in [start, stop] from which a waveform stays inside level +- band.
+
+    This is the first simulated point after the last one outside the band, so
+    on a coarse time step the figure errs late by at most one step, never early.
+    """
     window = (time >= start) & (time <= stop)
     outside = np.nonzero(window & (np.abs(values - level) > band))[0]
-    return start if outside.size == 0 else float(time[outside[-1]])
+    if outside.size == 0:
+        return start
+    return float(time[min(outside[-1] + 1, len(time) - 1)])
 
 
 def wake_figures(time, waves, vdd):

@@ -48,6 +48,15 @@ def test_known_settling():
     assert figures["signal_v"] == pytest.approx(0.8, abs=1e-3)
 
 
+def test_coarse_step_never_reads_early():
+    print("wake: on a 5 ns step the settling reads late by less than a step, never early")
+    time, waves = row()
+    coarse = slice(None, None, 50)
+    figures = wake.wake_figures(time[coarse], {name: wave[coarse] for name, wave in waves.items()}, VDD)
+    exact = 99.5 + 50 * np.log(1.0 / 2e-3)
+    assert exact <= figures["settle_ns"] <= exact + 5.0
+
+
 def test_row_ends_with_the_slowest_parked_node():
     print("wake: the later of two parking nodes sets the row time, in both orders")
     for name_slow, name_fast in [("vbp_m", "vref"), ("vref", "vbp_m")]:

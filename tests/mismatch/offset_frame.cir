@@ -18,6 +18,9 @@ vphoto photo 0 0.5
 
 .control
 save out xcol.col xcol.vbp xcol.vcn
+* As in the offset bench: the stepping fails at reltol 1e-4, so go to the
+* transient operating point at once.
+optran 1 0 0 100n 10u 0
 tran 100n 2010.8u
 
 * Take row 0 in frame 3 as the figure, since the other rows' first reads after
