@@ -9,7 +9,6 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/layout/pixel.gds build/layout/column_load.gds build/layout/dds.gds
-CONFIGS := signoff/tomlux.toml signoff/pixel.toml signoff/column_load.toml signoff/dds.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layouts layout-pictures rtl check test signoff clean $(BENCHES)
@@ -70,9 +69,17 @@ $(BENCHES): all
 test:
 	$(PYTHON) -m pytest -v tests
 
-# Sign off every configuration, and fail if any of them fails
+# Sign off every configuration at once, each on its share of the cores, print
+# their logs in turn, and fail if any of them fails
+SIGNOFF_CORES := signoff/tomlux.toml:8 signoff/pixel.toml:3 signoff/column_load.toml:3 signoff/dds.toml:1
+
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@pids=""; for entry in $(SIGNOFF_CORES); do config=$${entry%:*}; name=$$(basename $$config .toml); \
+	  signoff run -j $${entry#*:} $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for entry in $(SIGNOFF_CORES); do cat build/logs/signoff-$$(basename $${entry%:*} .toml).log; done; \
+	exit $$status
 
 check: all test signoff
 

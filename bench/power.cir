@@ -13,7 +13,11 @@ vphoto photo 0 0.5
 
 .control
 save vdda vddd bias_supply vdda#branch vddd#branch vbias_supply#branch ibias
-tran 5n 105u
+* A 50 ns cap on the step, against the 5 ns that the print step set before:
+* 70 s of CPU against 375 s at tt, with active power 88.6743 against
+* 88.6729 uW and power-down current 0.41555 against 0.41541 nA (same deck
+* and netlist, run by hand before the held-node guard was added).
+tran 5n 105u 0 50n
 let p_total = -v(vdda)*vdda#branch - v(vddd)*vddd#branch - v(bias_supply)*vbias_supply#branch
 let i_total = -vdda#branch - vddd#branch + abs(v(ibias))/10e6
 meas tran p_active avg p_total from=6u to=10.8u

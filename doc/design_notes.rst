@@ -476,3 +476,98 @@ the guard was made; about 2 mV of random guard offset would give roughly
 2.30 nA (was 0.953 nA), and at tt the read noise is 51.65 e-, the worst wake
 settling 852.4 ns and the offset sigma 1.87 mV over 30 samples (each from
 ``signoff sim signoff/tomlux.toml BENCH`` at that corner, extracted core).
+
+The offset bench spent most of its time failing to find an operating point
+-------------------------------------------------------------------------
+
+The CI run after the guarded held nodes and the DDS reset took 78 minutes,
+and the ``offset`` row's 90 runs made most of it. A run of ss_cold sample 1
+by hand with ``rusage all`` took 532 s, of which the transient was 142 s:
+at ``reltol=1e-4`` the power-down operating point failed the first
+iteration, both gmin steppings and source stepping before ngspice fell back
+to its transient operating point. The deck now calls ``optran 1 0 0 100n 10u
+0`` before the transient, which keeps the first iteration and goes from there
+to the transient operating point at once: the same sample took 62 s.
+
+The operating point in power-down is not unique. Each floating node (the
+middle node of every series Cfb, the pixels' inner nodes, the held VBP before
+the settle row) lands where the method leaves it: sample 1 read 444.45 mV
+after the failed steppings, 446.35 mV with ``optran 1 0 0`` and 443.56 mV
+with ``optran 0 0 0``. Of the three, ``optran 1 0 0`` is the one that keeps
+the photodiodes at their ``.ic`` of 0.4 V (the fallback left them at 0.05 V)
+and the middle nodes of the series Cfb near 0 V, which is where the node
+shunts put them at DC. At ss_cold the sigma of 30 samples is 3.28 mV after
+the failed steppings (the CI run), 3.31 mV with ``optran 0 0 0`` (a probe
+deck with the same controls) and 2.67 mV with ``optran 1 0 0`` (445.23 to
+456.61 mV, ``signoff sim signoff/tomlux.toml offset --corner ss_cold``,
+extracted core). So the row is met at ss_cold with 0.33 mV of margin, and the
+start state alone moves its figure by about 0.6 mV.
+
+What sets the spread at ss_cold was probed with 10 samples (``optran 0 0 0``,
+same seeds in every variant; baseline 3.49 mV on these seeds). OUT follows
+VREF plus the column line's signal-minus-reset difference to 0.16 mV. VREF
+spreads by 1.53 mV and the column difference by 3.16 mV, and the latter
+correlates with the held VCN (0.91), whose master spreads by 19 mV: a lower
+VCN leaves less gain in the CTIA at ss_cold, so less of the 0.5 fC of dark
+charge reaches Cfb. The two releases of row 0 differ by only 0.3 mV, the
+column line still moves by 1.2 to 2.3 mV in the last 100 ns before SHS falls,
+and a run with ``chgtol=1e-16`` gave the same spread, so neither the release
+nor the solver's charge error sets it. Attempts on the bias, none kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change in ``column_bias``
+     - VCN (mean, sigma)
+     - VREF sigma
+     - Offset sigma, 10 samples
+   * - none (baseline)
+     - 0.91 V, 19 mV
+     - 1.53 mV
+     - 3.49 mV
+   * - VREF source MPF 16 times the area (L=4 W=2), VCN source L=2 W=4 and
+       VCN diode 4 times the area (L=12 W=0.84)
+     - 0.86 V, 10.7 mV
+     - 1.53 mV (VREF 25 mV lower)
+     - 5.39 mV
+   * - as above with the VCN diode at L=16 W=0.84
+     - 0.89 V, 18.7 mV
+     - 1.53 mV
+     - 4.34 mV
+   * - as above, VCN source 25 % stronger (L=2 W=5)
+     - 0.90 V, 20 mV
+     - 1.53 mV
+     - 3.52 mV
+   * - VCN source 25 % stronger (W=2.5)
+     - 0.91 V, 19.7 mV
+     - 1.53 mV
+     - 3.54 mV
+   * - VCN source 50 % stronger (W=3)
+     - 0.91 V, 20 mV
+     - 1.53 mV
+     - 3.58 mV
+   * - VCN diode L=16 W=0.42
+     - 0.92 V, 25.9 mV
+     - 1.53 mV
+     - 4.15 mV
+
+VCN's spread did not fall with the diode's area as the kit's mismatch model
+would suggest, and the VREF spread did not move with its source, so neither
+term is yet explained; both are left as they were. Runs: ``signoff sim
+build/diag/diag.toml offdiag6 --corner ss_cold --samples 10`` on each variant,
+with scratch configurations that are not committed.
+
+CI time
+-------
+
+Besides the operating point, three benches ran with their step capped by the
+print step. The ``wake`` and ``load_wake`` benches now cap it at 5 ns instead
+of 1 ns, about 4.5 times faster (tt at 70 C: settle_ns 837.2 against
+837.4 ns, row_ns 4816.8 against 4814.1 ns, with the settling read at the
+first point that stays inside the band). The ``power`` bench caps it at
+50 ns instead of 5 ns, 5.4 times faster (active power 88.6743 against
+88.6729 uW, power-down current 0.41555 against 0.41541 nA, same old deck and
+netlist by hand). A 20 ns cap on ``transfer`` at ss_cold was 1.5 times faster
+and moved the INL from 0.256 % to 0.223 %, so that bench and ``pixel_gain``
+keep their 5 ns. ``make signoff`` now runs the four configurations at once,
+each on its share of the cores.
