@@ -16,11 +16,19 @@ vphoto photo 0 0.5
 * read as offset spread; 1e-4 and 1e-5 agree within 0.4 mV.
 .options reltol=1e-4
 
+* The held VBP and VCN are floating nodes in power-down, held only by
+* leakage, and an operating point left to find them can land anywhere (8.9 V
+* on VBP in tt sample 25, which then read 778 mV). Start them discharged, as
+* at power-on; the settle row charges them from their masters. In samples 24
+* and 25 at tt the first iteration then converged.
+.ic v(xcol.vbp)=0 v(xcol.vcn)=0 v(xcol.xbias.vbp_s)=0 v(xcol.xbias.vcn_s)=0
+
 .control
 save out
-* At reltol 1e-4 the power-down operating point fails gmin and source
+* At reltol 1e-4 the power-down operating point failed gmin and source
 * stepping, which took about 380 of 520 s per run before ngspice fell back to
-* its transient operating point. Go to that fallback at once.
+* its transient operating point. Should the first iteration fail, go to that
+* fallback at once.
 optran 1 0 0 100n 10u 0
 tran 100n 1010.8u 0 1u
 meas tran out_held find v(out) at=1010.5u

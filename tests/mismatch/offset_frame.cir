@@ -16,6 +16,9 @@ vphoto photo 0 0.5
 * of 1e-3, sample 10 read 391.2 mV and 433.1 mV at 1e-4.
 .options reltol=1e-4
 
+* Start the floating held nodes discharged, as in the offset bench
+.ic v(xcol.vbp)=0 v(xcol.vcn)=0 v(xcol.xbias.vbp_s)=0 v(xcol.xbias.vcn_s)=0
+
 .control
 save out xcol.col xcol.vbp xcol.vcn
 * As in the offset bench: the stepping fails at reltol 1e-4, so go to the
