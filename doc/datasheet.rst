@@ -126,7 +126,7 @@ Results
 
 Figures are from ``signoff run signoff/tomlux.toml`` on the extraction of the
 pixel, column load and DDS, with the row drivers and column bias as
-schematics, at the commit that added this table. The offset is the sigma of
+schematics, in the ``.ci/run`` of commit 84c612a in a clean clone. The offset is the sigma of
 30 mismatch samples a corner. The model's agreement and the sequencer's
 bench, reset test and flow are not built yet.
 
@@ -142,86 +142,86 @@ bench, reset test and flow are not built yet.
    * - conversion_gain
      - at least 15
      - uV/e-
-     - 36.1
-     - 30.9
+     - 35.9
+     - 29.7
      - 42.3
    * - integral_nonlinearity
      - at most 2
      - %
-     - 0.55
-     - 2.28 (missed)
+     - 0.40
+     - 0.26
      - 1.41
    * - read_noise (estimate, 70 C)
      - at most 60
      - e- rms
-     - 51.7
-     - 56.7
-     - 47.5
+     - 51.4
+     - 56.4
+     - 47.4
    * - dds_offset_sigma
      - at most 3
      - mV
-     - 2.02
-     - 5.05 (missed)
-     - 2.36
+     - 1.93
+     - 2.67
+     - 1.92
    * - wake_settling (0 C / 70 C)
      - at most 1000
      - ns
-     - 799.7 / 852.6
-     - 838.4 / 881.3
-     - 752.7 / 823.7
+     - 768.5 / 837.2
+     - 811.6 / 866.3
+     - 743.6 / 818.7
    * - row_time (0 C / 70 C)
      - at most 5000
      - ns
-     - 4807 / 4807
-     - 4809 / 4809
-     - 4806 / 4806
+     - 4814 / 4817
+     - 4819 / 4819
+     - 4812 / 4811
    * - active_power
      - at most 120 (tt)
      - uW
      - 88.7
      - 82.3 (printed)
-     - not run
+     - 95.8 (printed)
    * - powerdown_current
      - at most 100
      - nA
-     - 0.42
-     - 0.44
-     - 0.95
+     - 0.53
+     - 0.50
+     - 2.27
    * - ctia_phase_margin
      - at least 60
      - deg
-     - 99.8
-     - 96.8
-     - 94.9
+     - 96.6
+     - 95.1
+     - 94.3
    * - dds_phase_margin
      - at least 60
      - deg
-     - 73.7
-     - 73.6
      - 73.8
+     - 73.5
+     - 74.0
    * - full_scale_signal
      - at least 562
      - mV
-     - 864.7
-     - 752.8
-     - 976.9
+     - 864.2
+     - 754.2
+     - 977.5
    * - frame_signal
      - at least 281 (tt)
      - mV
-     - 668.8
+     - 667.5
      - 
      - 
    * - CTIA margin along the release, S1 open
      - printed only
      - deg
      - 20.3
-     - 20.6
+     - 20.5
      - 29.7
    * - unclipped range
      - printed only
      - fC
      - 3.63
-     - 3.53
+     - 3.65
      - 3.58
 
 Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, resistors and capacitors
@@ -231,9 +231,11 @@ crossings of these corners, recorded once outside CI, meet every limit
 ("Corner crossings").
 
 The read noise is an estimate from the ``.noise`` spectrum of the chain plus
-the reset, hold and bias-filter kT/C added analytically. The INL and the
-offset sigma miss their limits at ss_cold, and the design notes give what is
-known of the cause.
+the reset, hold and bias-filter kT/C added analytically. Every row of the
+table meets its limit at every corner. The offset sigma at ss_cold depends on
+the power-down operating point that its bench starts from by about 0.6 mV, so
+its margin there is small (design notes, "The offset bench spent most of its
+time failing to find an operating point").
 
 .. image:: transfer.png
 

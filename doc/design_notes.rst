@@ -490,18 +490,29 @@ to its transient operating point. The deck now calls ``optran 1 0 0 100n 10u
 to the transient operating point at once: the same sample took 62 s.
 
 The operating point in power-down is not unique. Each floating node (the
-middle node of every series Cfb, the pixels' inner nodes, the held VBP before
-the settle row) lands where the method leaves it: sample 1 read 444.45 mV
-after the failed steppings, 446.35 mV with ``optran 1 0 0`` and 443.56 mV
-with ``optran 0 0 0``. Of the three, ``optran 1 0 0`` is the one that keeps
-the photodiodes at their ``.ic`` of 0.4 V (the fallback left them at 0.05 V)
-and the middle nodes of the series Cfb near 0 V, which is where the node
-shunts put them at DC. At ss_cold the sigma of 30 samples is 3.28 mV after
-the failed steppings (the CI run), 3.31 mV with ``optran 0 0 0`` (a probe
-deck with the same controls) and 2.67 mV with ``optran 1 0 0`` (445.23 to
-456.61 mV, ``signoff sim signoff/tomlux.toml offset --corner ss_cold``,
-extracted core). So the row is met at ss_cold with 0.33 mV of margin, and the
-start state alone moves its figure by about 0.6 mV.
+middle node of every series Cfb, the pixels' inner nodes, the held VBP and
+VCN) lands where the method leaves it: sample 1 read 444.45 mV after the
+failed steppings, 446.35 mV with ``optran 1 0 0`` and 443.56 mV with
+``optran 0 0 0``. At ss_cold the sigma of 30 samples was 3.28 mV after the
+failed steppings (the CI run), 3.31 mV with ``optran 0 0 0`` (a probe deck
+with the same controls) and 2.67 mV with ``optran 1 0 0`` (``signoff sim
+signoff/tomlux.toml offset --corner ss_cold``, extracted core). The next CI
+run, with ``optran 1 0 0``, read 778.4 mV in tt sample 25 against 430 to
+439 mV in the others: its operating point had put the held VBP at 8.9 V, a
+level that the node's leakage alone allowed.
+
+The deck now starts the held VBP and VCN and their sample nodes discharged
+(``.ic`` at 0 V), as at power-on, and the settle row charges them from the
+masters. With that the first iteration converged in tt samples 24 and 25,
+which read 435.26 mV (435.10 mV before) and 432.71 mV. In the CI run of
+commit 84c612a (extraction) the row reads 1.93 mV at tt, 2.67 mV at ss_cold
+(445.25 to 456.67 mV) and 1.92 mV at ff_hot; at ss_cold 20 of the 30 samples
+still needed the transient operating point after the first iteration.
+
+The same run prints the reset factor at 70 C as 1.131 at tt, 1.157 at
+ss_cold and 1.114 at ff_hot, over the plan's 1.125 at two corners. The read
+noise meets its limit at every corner (56.35 e- at ss_cold), so the factor
+was not worked on further here and stays open.
 
 What sets the spread at ss_cold was probed with 10 samples (``optran 0 0 0``,
 same seeds in every variant; baseline 3.49 mV on these seeds). OUT follows

@@ -126,9 +126,11 @@ now, or what it still waits for. Figures live in the README's results table.
      - Blocks dds_offset_sigma
      - The column load parks the column line at VDDA whenever TX is low, not
        only in power-down.
-     - ``offset`` bench runs the parked column. The dark run with the other
-       rows read (6 samples at ff_hot, outside CI) gave 11.45 mV of sigma with
-       rows 1 to 31 read unreset after power-up; it is listed as pending.
+     - ``offset`` bench runs the parked column. The two-frame dark run with
+       the other rows read (12 samples at ff_hot, outside CI) gave 11.17 mV of
+       sigma at the default ``reltol``, which two samples rerun at 1e-4 showed
+       to be solver error; it is listed as pending until its 12 samples are
+       rerun at 1e-4.
    * - S2
      - The power-down figure left out VDDD of the 32 row drivers.
      - Blocks powerdown_current
@@ -148,8 +150,9 @@ now, or what it still waits for. Figures live in the README's results table.
      - Blocks read_noise
      - VBP and VCN are held on switched-capacitor filters in ``column_bias``:
        a sample capacitor takes the master in each row while TX is high and
-       shares it with the held capacitor in power-down (10 ms on VBP, 6 ms on
-       VCN). A settle row after reset (SETTLE) bypasses both filters. The load
+       shares it with the held capacitor in cycles 86 to 96, while HOLD is
+       high and TX low (10 ms on VBP, 6 ms on VCN). In the settle row after reset (SETTLE) the masters run at four
+       times their current and charge the held nodes directly. The load
        is switched off by VCP.
      - ``noise`` bench at every corner at 70 C prints the bias path that is
        left (``chain_bias_e``) and the filters' own term (``filter_e``).
@@ -160,7 +163,10 @@ now, or what it still waits for. Figures live in the README's results table.
      - SHR falls at cycle 21 and rises again at cycle 60, so S1 is open while
        RST falls, and the slow segment of the release is slower (0.065 mV/ns).
      - ``noise`` bench takes the loop time constant with S1 open and prints
-       the reset factor at every corner at 70 C.
+       the reset factor at every corner at 70 C: 1.131 at tt, 1.157 at
+       ss_cold and 1.114 at ff_hot in the CI run of commit 84c612a
+       (extraction). The 1.125 of the plan is missed at tt and ss_cold and
+       stays open; the read-noise limit is met at every corner.
    * - R17
      - A faster loop during the release moves the lag network of a partly-on
        M4 toward the crossover.
@@ -197,8 +203,10 @@ now, or what it still waits for. Figures live in the README's results table.
      - Blocks dds_offset_sigma at ff_hot
      - Each offset line is worked at ff_hot with caps low; Cfb is a series
        pair for twice the area.
-     - ``offset`` bench, 30 samples at each corner; the runs of Cfb alone and
-       with doubled dark current are recorded outside CI.
+     - ``offset`` bench, 30 samples at each corner: 1.93, 2.67 and 1.92 mV
+       at tt, ss_cold and ff_hot in the CI run of commit 84c612a
+       (extraction); the runs of Cfb alone and with doubled dark current are
+       recorded outside CI.
    * - R22
      - The held VBP leaks through its filter switch in power-down and drifts
        from frame to frame.

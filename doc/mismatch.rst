@@ -34,7 +34,7 @@ each::
     make mismatch MISMATCH_RUNS=offset_dark2 MISMATCH_JOBS=1
 
 The sample counts in ``make/mismatch.mk`` are the ones that ran. Each offset
-run was cut from the 30 samples of the sign-off row: ``offset_frame`` to 6,
+run was cut from the 30 samples of the sign-off row: ``offset_frame`` to 12,
 ``offset_dark2`` to 4 and ``offset`` to 2. A sigma from so few samples is
 uncertain by 30 % to 70 %, so read those rows as a first look.
 
@@ -101,12 +101,13 @@ and DDS) and the row driver and column bias as schematics.
      - **missed** on 2 samples
      - extracted
      - ``signoff sim tests/mismatch/mismatch.toml offset --corner ff_hot --samples 2 -j 1``
-   * - Held nodes in power-down, ff_hot, 1 ms after the settle row and one row
+   * - Held nodes in power-down, ff_hot, from 1020 to 2020 us after the settle row and one row
      - droop of VBP and VCN, implied leakage
-     - VBP -50.8 uV (-508 fA), VCN +773 uV (+3.9 pA), see note 5 for the halves
-     - 10 fA or less (plan)
-     - **missed** on both nodes, see note 5
-     - extracted
+     - VBP -0.2 uV (-2 fA), VCN -1.8 uV (-9 fA) with the guarded held nodes;
+       VBP -50.8 uV (-508 fA), VCN +773 uV (+3.9 pA) before them, see note 5
+     - 10 fA or less at ff_hot (plan)
+     - met on both nodes with the guards
+     - extracted core, held nodes as schematic
      - ``signoff sim tests/mismatch/mismatch.toml held_droop --corner ff_hot --samples 0 -j 1``
    * - Release transient, second read of row 0, ss_cold
      - COL past its level while RST is high, and during the release
@@ -123,12 +124,17 @@ and DDS) and the row driver and column bias as schematics.
      - extracted
      - same command as above
 
-Two figures miss. The specification's 3 mV offset limit is missed at ff_hot
-when the other 31 rows are read during the integration (11.45 mV on 6
-samples), and the two samples of the plain offset bench give 3.70 mV. The
-plan's 10 fA budget for the held bias nodes is missed on both nodes, by a
-factor of about 50 on VBP and 40 or more on VCN. The M4 and Cfb budgets are
-met, each with the caveat of its note, and the release shows no ringing.
+One figure is still in doubt. The specification's 3 mV offset limit was
+missed at ff_hot when the other 31 rows are read during the integration
+(11.17 mV on 12 samples at the default ``reltol``), but two of its samples
+rerun at ``reltol=1e-4`` moved by up to 42 mV, so that figure is set by solver
+error; the 12 samples at the tighter tolerance have not been rerun, and the
+row stays pending. The two samples of the plain offset bench gave 3.70 mV
+before that bench ran at ``reltol=1e-4``. The 10 fA budget of the held bias
+nodes was missed by a factor of about 50 with single switches and is met with
+the guarded held nodes (design notes, "Passive guards could not hold the held
+nodes to 10 fA"). The M4 and Cfb budgets are met, each with the caveat of its
+note, and the release shows no ringing.
 
 Notes on the results
 --------------------
@@ -291,6 +297,15 @@ Notes on the results
    mended (current and charge tolerances at their defaults, the halves added)
    and the bench was run once more on its own with
    ``make mismatch MISMATCH_RUNS=held_droop MISMATCH_JOBS=1``.
+
+   Those figures are of the single-switch held nodes. The guarded held nodes
+   that replaced them (each reached by one switch in its own p-well, with a
+   guard amplifier on the sample node in power-down) were measured by the same
+   bench with its window moved to 1020 to 2020 us, after the pixels' cascode
+   sources have relaxed: VBP -0.2 uV (-2 fA) and VCN -1.8 uV (-9 fA) at ff_hot
+   (``signoff sim tests/mismatch/mismatch.toml held_droop --corner ff_hot
+   --samples 0 -j 1``). The attempts on the way are in the design notes,
+   "Passive guards could not hold the held nodes to 10 fA".
 
 6. The release bench reads row 0 twice, 10 us apart, and measures the second
    read, because the first read after power-up starts from an island that was
