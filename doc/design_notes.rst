@@ -395,8 +395,10 @@ The two-frame run with all 32 rows read (``offset_frame``, ff_hot, 12 samples,
 default tolerance) gave 11.17 mV. Two of its samples rerun at ``reltol=1e-4``
 moved from 391.2 to 433.1 mV (sample 10) and from 439.3 to 440.2 mV
 (sample 8), so that figure too is set by solver error. The deck now runs at
-1e-4; its 12 samples at that tolerance, about 25 minutes each, are not rerun
-yet, and ``dark_with_other_rows`` stays pending.
+1e-4. Rerun at that tolerance with the held nodes started discharged (about
+30 minutes a sample), its 12 samples give 7.68 mV, still over the limit, and
+``dark_with_other_rows`` stays pending as missed ("Mismatch and start-up
+runs", note 3).
 
 Passive guards could not hold the held nodes to 10 fA
 -----------------------------------------------------

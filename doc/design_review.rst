@@ -127,10 +127,8 @@ now, or what it still waits for. Figures live in the README's results table.
      - The column load parks the column line at VDDA whenever TX is low, not
        only in power-down.
      - ``offset`` bench runs the parked column. The two-frame dark run with
-       the other rows read (12 samples at ff_hot, outside CI) gave 11.17 mV of
-       sigma at the default ``reltol``, which two samples rerun at 1e-4 showed
-       to be solver error; it is listed as pending until its 12 samples are
-       rerun at 1e-4.
+       the other rows read (12 samples at ff_hot, outside CI, ``reltol=1e-4``)
+       gives 7.68 mV of sigma against 3 mV; it is listed as pending, missed.
    * - S2
      - The power-down figure left out VDDD of the 32 row drivers.
      - Blocks powerdown_current

@@ -82,11 +82,13 @@ and DDS) and the row driver and column bias as schematics.
      - ``signoff sim tests/mismatch/mismatch.toml cfb --corner tt --samples 200 -j 2``
    * - Offset, other 31 rows read for two frames, row 0 in the third, ff_hot, 12 samples (cut from 30)
      - sigma of OUT
-     - 11.17 mV (391.2 to 439.3 mV)
+     - 7.68 mV (409.1 to 436.5 mV) at ``reltol=1e-4`` with the held nodes
+       started discharged; 11.17 mV (391.2 to 439.3 mV) in the first run at
+       the default tolerance
      - 3 mV (specification)
      - **missed**, see note 3
      - extracted
-     - ``signoff sim tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 12 -j 2 --out build/mismatch/offset_frame``
+     - ``signoff sim tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 12 -j 7 --out build/mismatch/offset_frame``
    * - Offset, 1 pA dark current on row 0, ff_hot, 4 samples (cut from 30)
      - sigma of OUT
      - 2.29 mV (563.5 to 568.8 mV)
@@ -124,12 +126,10 @@ and DDS) and the row driver and column bias as schematics.
      - extracted
      - same command as above
 
-One figure is still in doubt. The specification's 3 mV offset limit was
-missed at ff_hot when the other 31 rows are read during the integration
-(11.17 mV on 12 samples at the default ``reltol``), but two of its samples
-rerun at ``reltol=1e-4`` moved by up to 42 mV, so that figure is set by solver
-error; the 12 samples at the tighter tolerance have not been rerun, and the
-row stays pending. The two samples of the plain offset bench gave 3.70 mV
+One figure misses. The specification's 3 mV offset limit is missed at ff_hot
+when the other 31 rows are read during the integration: 7.68 mV on 12 samples
+at ``reltol=1e-4`` (the first run, at the default tolerance, gave 11.17 mV,
+partly solver error), and the row stays pending. The two samples of the plain offset bench gave 3.70 mV
 before that bench ran at ``reltol=1e-4``. The 10 fA budget of the held bias
 nodes was missed by a factor of about 50 with single switches and is met with
 the guarded held nodes (design notes, "Passive guards could not hold the held
@@ -264,6 +264,17 @@ Notes on the results
    minutes for each sample, and the ``offset`` bench has not been rerun with
    the same tolerances.
 
+
+   The 12 samples were run again with the deck at ``reltol=1e-4``, the held
+   VBP and VCN started discharged and ``optran 1 0 0`` (commit 84c612a, 65
+   minutes on 7 cores). OUT of row 0 in the third frame gives 7.68 mV (mean
+   419.7 mV) and in the second frame 8.70 mV, and it still moves by +4.0 to
+   +9.3 mV from the second frame to the third, so two frames do not reach a
+   steady state. The spread is on the column line's signal sample (8.95 mV),
+   while its reset level spreads by 2.09 mV, so it comes from the pixel's
+   integration while the other rows are read, not from the DDS. Samples
+   (mV, third frame, 1 to 12): 418.7, 419.2, 409.1, 415.2, 414.2, 427.1,
+   411.8, 436.5, 423.8, 420.6, 426.2, 414.7.
 4. The doubled dark run and the ``offset`` run share seeds 1 and 2, so
    their first two samples have the same mismatch. The extra 0.5 fC moves
    OUT by 132.66 mV in sample 1 and by 132.80 mV in sample 2 (differences of
