@@ -75,11 +75,11 @@ SIGNOFF_CORES := signoff/tomlux.toml:8 signoff/pixel.toml:3 signoff/column_load.
 
 signoff: all
 	@mkdir -p build/logs
-	@pids=""; for entry in $(SIGNOFF_CORES); do config=$${entry%:*}; name=$$(basename $$config .toml); \
-	  signoff run -j $${entry#*:} $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; done; \
+	@pids=""; logs=""; for entry in $(SIGNOFF_CORES); do config=$${entry%:*}; \
+	  log=build/logs/signoff-$$(basename $$config .toml).log; logs="$$logs $$log"; \
+	  signoff run -j $${entry#*:} $$config > $$log 2>&1 & pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for entry in $(SIGNOFF_CORES); do cat build/logs/signoff-$$(basename $${entry%:*} .toml).log; done; \
-	exit $$status
+	cat $$logs; exit $$status
 
 check: all test signoff
 

@@ -47,12 +47,9 @@ def wake_figures(time, waves, vdd):
     for name in HIGH_PARKED + LOW_PARKED:
         level = vdd if name in HIGH_PARKED else 0.0
         values = waves[name]
-        after = time >= t_sleep
         if abs(values[-1] - level) > PARK_BAND:
             raise MeasurementError(f"{name} never parks: ends at {values[-1]:.3f} V")
-        outside = np.nonzero(after & (np.abs(values - level) > PARK_BAND))[0]
-        if outside.size:
-            t_parked = max(t_parked, float(time[min(outside[-1] + 1, len(time) - 1)]))
+        t_parked = max(t_parked, last_outside(time, values, level, PARK_BAND, t_sleep, time[-1]))
 
     return {
         "settle_ns": 1e9 * (t_settled - t_wake),
