@@ -70,14 +70,17 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 # Sign off every configuration at once, each on its share of the cores, print
-# their logs in turn, and fail if any of them fails
-SIGNOFF_CORES := signoff/tomlux.toml:8 signoff/pixel.toml:3 signoff/column_load.toml:3 signoff/dds.toml:1
+# their logs in turn, and fail if any of them fails. The column's sign-off is
+# the long one and sets the wall time, so the three cells' sign-offs run at the
+# lowest priority and take the cores that it leaves idle.
+SIGNOFF_CORES := signoff/tomlux.toml:8:0 signoff/pixel.toml:3:19 signoff/column_load.toml:3:19 signoff/dds.toml:1:19
 
 signoff: all
 	@mkdir -p build/logs
-	@pids=""; logs=""; for entry in $(SIGNOFF_CORES); do config=$${entry%:*}; \
+	@pids=""; logs=""; for entry in $(SIGNOFF_CORES); do config=$${entry%%:*}; \
+	  rest=$${entry#*:}; cores=$${rest%:*}; niceness=$${rest#*:}; \
 	  log=build/logs/signoff-$$(basename $$config .toml).log; logs="$$logs $$log"; \
-	  signoff run -j $${entry#*:} $$config > $$log 2>&1 & pids="$$pids $$!"; done; \
+	  nice -n $$niceness signoff run -j $$cores $$config > $$log 2>&1 & pids="$$pids $$!"; done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	cat $$logs; exit $$status
 

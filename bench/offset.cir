@@ -30,7 +30,11 @@ save out
 * its transient operating point. Should the first iteration fail, go to that
 * fallback at once.
 optran 1 0 0 100n 10u 0
-tran 100n 1010.8u 0 1u
+* The step is capped at 10 us, not 1 us: the 1 ms of power-down is quiet, and
+* the cap cut the iterations by a quarter (7835 to 5911) while moving OUT by
+* 0.01 mV or less (ff_hot sample 1, ss_cold samples 1 and 2). Edges of the
+* sources still set their own breakpoints.
+tran 100n 1010.8u 0 10u
 meas tran out_held find v(out) at=1010.5u
 let dds_offset_mv = 1000*out_held
 echo "dds_offset_mv = $&dds_offset_mv"

@@ -584,3 +584,126 @@ netlist by hand). A 20 ns cap on ``transfer`` at ss_cold was 1.5 times faster
 and moved the INL from 0.256 % to 0.223 %, so that bench and ``pixel_gain``
 keep their 5 ns. ``make signoff`` now runs the four configurations at once,
 each on its share of the cores.
+
+Reset factor: the release clamp and the RST capacitor
+-----------------------------------------------------
+
+The CI run of commit 84c612a gave a reset factor at 70 C of 1.131 at tt and
+1.157 at ss_cold, over the plan's 1.125 (1.114 at ff_hot). The factor is
+1 + tau_loop/tau_freeze, and tau_freeze is R(M4)·Cfb at the moment it starts
+to grow faster than real time. That moment is set by the slope of RST there:
+tau_freeze is about n·kT/q over the slope. Reading the ``noise`` bench's own
+release waveform at ss_cold showed that the freeze came 1426 ns after RST
+fell, only 174 ns before RST_END takes RST to VSS, with RST still sliding at
+0.086 mV/ns: the clamp (MRP, 16 times M4 on the V* replica) lets go of RST
+slowly, so most of the window is spent reaching the freeze, and the slope
+there is the clamp's as well as the slow sink's.
+
+A larger capacitor on RST alone slows the slope but delays the freeze past
+RST_END, where the fast third segment cuts it (the bench then reads the
+freeze on the RST_END edge and the factor rises). A stronger clamp brings RST
+to the freeze sooner but adds its own slope there. The two together were
+searched with the ``noise`` bench (``signoff sim signoff/tomlux.toml noise
+--corner C``, extracted core, row driver as schematic, each variant on a
+working copy of the project; the runs are not committed). "Cut" means that the
+freeze fell on the RST_END edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MRP width (times M4)
+     - CRST side (um)
+     - ss_cold: factor (freeze after RST falls)
+     - tt
+     - ff_hot
+   * - 8 um (16), as before
+     - 13.7
+     - 1.157 (1426 ns)
+     - 1.131
+     - 1.114
+   * - 8 um (16)
+     - 16.4
+     - 1.285
+     -
+     -
+   * - 4 and 2 um (8 and 4)
+     - 13.7 or 16.4
+     - 1.44 to 2.14
+     -
+     -
+   * - 16 um (32)
+     - 13.7 / 16.4
+     - 1.166 / 1.150
+     -
+     -
+   * - 32 um (64)
+     - 16.4
+     - 1.124 (1354 ns)
+     - 1.114
+     - 1.117
+   * - 36 um (72)
+     - 16.4
+     - 1.127 (1285 ns)
+     -
+     -
+   * - 40 um (80)
+     - 17
+     - 1.119 (1356 ns)
+     -
+     - 1.124
+   * - **40 um (80), kept**
+     - **17.5**
+     - **1.111 (1471 ns)**
+     - **1.103**
+     - **1.112**
+   * - 44 um (88)
+     - 18
+     - 1.105 (1531 ns)
+     -
+     -
+   * - 48 um (96)
+     - 16.4 / 17.5 / 19
+     - 1.137 / 1.116 / cut
+     - - / 1.111 / -
+     - - / 1.133 / -
+   * - 56 um (112)
+     - 19
+     - cut (1596 ns)
+     -
+     - 1.112
+   * - 64 um (128)
+     - 17.5 / 19
+     - 1.127 / 1.102 (1491 ns)
+     - - / 1.100
+     - 1.185 / 1.132
+   * - 80 um (160)
+     - 19
+     - 1.110 (1311 ns)
+     -
+     - 1.174
+   * - 96 um (192)
+     - 17.5 / 19
+     - 1.154 / 1.120
+     -
+     -
+   * - 128 um (256)
+     - 21
+     - 1.102 (1186 ns)
+     -
+     -
+
+ss_cold wants a strong clamp and a large capacitor, so that RST reaches the
+freeze early and then slides slowly; ff_hot, where the clamp and the slow sink
+are both strongest, loses tau_freeze as the clamp grows. The kept pair, MRP
+40 um (80 times M4) and CRST 17.5 um (about 620 fF), gives 1.103 at tt, 1.111
+at ss_cold and 1.112 at ff_hot, with the freeze at ss_cold 1471 ns after RST
+falls, 129 ns before RST_END (174 ns before). Its margins are small on both
+sides: about 0.013 on the factor, and 129 ns at ss_cold, which the
+mismatch of the slow sink (L=16 W=0.42) can move by some tens of
+nanoseconds. At 0 C the slow corner is slower still, so the freeze may fall on
+RST_END there; the reset noise is then higher than the 70 C estimate assumes,
+but kT is 20 % lower. RST_END and S1 stay where they were, so the row time does
+not change; RST still reaches VSS before S1 closes (``rst_at_s1_mv`` of 0.003,
+0.005 and -0.002 mV at tt, ss_cold and ff_hot). The planted fault of the slow
+sink (gate on VDDD) still fails read_noise: 110 e- at ff_hot, factor 7.5. Its
+patch was remade against the new schematic.

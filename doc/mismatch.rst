@@ -125,6 +125,17 @@ and DDS) and the row driver and column bias as schematics.
      - no ringing, see note 6
      - extracted
      - same command as above
+   * - Island charge of one held-off pixel under 62 swings of the column
+       line, ff_hot, no mismatch
+     - charge that the swings move onto the floating PD node, at three
+       tolerance settings
+     - -1.45 e- at ``reltol=1e-6``, ``abstol=1e-15``, ``chgtol=1e-18``;
+       -12.3 e- at ``reltol=1e-4`` with the same current and charge
+       tolerances; -105.9 e- at ``reltol=1e-4`` with the default ones
+     - none (shows the simulator's error, see note 7)
+     - the swing itself moves almost nothing; the default tolerances do
+     - extracted pixel alone
+     - ``signoff sim tests/mismatch/mismatch.toml island_charge --corner ff_hot --samples 0 -j 1``
 
 One figure misses. The specification's 3 mV offset limit is missed at ff_hot
 when the other 31 rows are read during the integration: 7.68 mV on 12 samples

@@ -2,7 +2,7 @@
 
 MISMATCH_CONFIG := tests/mismatch/mismatch.toml
 MISMATCH_JOBS ?= 2
-MISMATCH_RUNS := m4_leak cfb release held_droop offset_frame offset offset_dark2
+MISMATCH_RUNS := m4_leak cfb release held_droop island_charge offset_frame offset offset_dark2
 
 # Each run's corner and sample count. The offset runs are cut from 30 samples
 # to 12, 4 and 2 to keep each run within one to two hours. One sample of the
@@ -12,6 +12,7 @@ MISMATCH_ARGS_m4_leak := --corner ff_hot --samples 200
 MISMATCH_ARGS_cfb := --corner tt --samples 200
 MISMATCH_ARGS_release := --corner ss_cold,ff_hot --samples 0
 MISMATCH_ARGS_held_droop := --corner ff_hot --samples 0
+MISMATCH_ARGS_island_charge := --corner ff_hot --samples 0
 MISMATCH_ARGS_offset := --corner ff_hot --samples 2
 MISMATCH_ARGS_offset_dark2 := --corner ff_hot --samples 4
 MISMATCH_ARGS_offset_frame := --corner ff_hot --samples 12

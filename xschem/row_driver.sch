@@ -78,19 +78,19 @@ C {devices/lab_pin.sym} 2020 230 0 0 {name=l41 lab=RST}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l42 lab=nrst}
 C {devices/lab_pin.sym} 2020 170 0 0 {name=l43 lab=VDDD}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l44 lab=VDDD}
-T {pull-up, RST rises in about 3 ns into 210 fF} 2060 140 0 0 0.2 0.2 {}
+T {pull-up, RST rises 10 to 90 % in about 11 ns at tt into CRST and the clamp gate} 2060 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 200 0 0 {name=MCL L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 170 0 0 {name=l45 lab=RST}
 C {devices/lab_pin.sym} 2480 200 0 0 {name=l46 lab=nrst}
 C {devices/lab_pin.sym} 2520 230 0 0 {name=l47 lab=knee}
 C {devices/lab_pin.sym} 2520 200 0 0 {name=l48 lab=VSS}
 T {clamp switch, open while RST_IN is high} 2560 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MRP L=1 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MRP L=1 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l49 lab=knee}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l50 lab=RST}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l51 lab=VBR}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l52 lab=VSS}
-T {16 times M4 on the V* replica: the clamp hands over to the slow sink where M4 carries 1/16 of it, near R(M4) Cfb = 40 ns} 60 340 0 0 0.2 0.2 {}
+T {80 times M4 on the V* replica: the clamp brings RST quickly near the freeze, where the slow sink sets the slope (16 times gave a reset factor of 1.157 at ss_cold)} 60 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MSL L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 370 0 0 {name=l53 lab=RST}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l54 lab=VBR}
@@ -109,10 +109,10 @@ C {devices/lab_pin.sym} 1480 400 0 0 {name=l62 lab=nrst}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l64 lab=VSS}
 T {final pull-down, open while RST_IN is high so it never fights MPU} 1560 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CRST model=cap_mim_m3_1 W=13.7 L=13.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CRST model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l65 lab=RST}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l66 lab=VSS}
-T {380 fF on RST, so the slow sink gives about 0.065 mV/ns} 60 1140 0 0 0.2 0.2 {}
+T {about 620 fF on RST: the slow sink gives about 0.04 mV/ns, and M4 freezes by 1.5 us, before RST_END, at every corner} 60 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MRE L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 370 0 0 {name=l1001 lab=RST}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l1002 lab=RST_END}
