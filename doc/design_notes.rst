@@ -707,3 +707,29 @@ not change; RST still reaches VSS before S1 closes (``rst_at_s1_mv`` of 0.003,
 0.005 and -0.002 mV at tt, ss_cold and ff_hot). The planted fault of the slow
 sink (gate on VDDD) still fails read_noise: 110 e- at ff_hot, factor 7.5. Its
 patch was remade against the new schematic.
+
+Offset with the other rows read: the spread is the circuit's
+------------------------------------------------------------
+
+The two-frame offset run (all 32 rows read, row 0 taken in the third frame)
+missed the 3 mV limit at ff_hot: 11.17 mV on 12 samples at the default
+tolerance, then 7.68 mV at ``reltol=1e-4`` with the held nodes started
+discharged (first bench attempt). Its OUT drifted 4 to 9 mV from the second
+frame to the third, which pointed at the simulator's charge error on the
+floating photodiode nodes. The island-charge run (``signoff sim
+tests/mismatch/mismatch.toml island_charge --corner ff_hot --samples 0 -j 1``,
+extracted pixel) measured that error: 62 swings of the column line move
+1.45 e- onto a held-off pixel's island at converged tolerances, 106 e- at
+``reltol=1e-4`` with the default ``abstol`` of 1 pA (twice the dark current)
+and ``chgtol`` of 10 fC, and 12 e- with ``abstol=1e-15`` and ``chgtol=1e-18``.
+The second bench attempt ran samples 1, 3, 6 and 8 of the two-frame bench with
+those tolerances (about an hour each, circuit of commit 4ab13e5). The drift
+between frames went (1.4 mV or less), but the spread stayed: 11.2 mV on the
+four samples against 11.7 mV for the same samples before. The row is missed by
+the circuit, in the column line's swing from the signal sample to the reset
+sample of row 0 (143 to 170 mV against a tight reset level), and stays in
+``signoff/pending``. Both attempts so far changed the bench, not the design;
+the bench keeps the tight tolerances. The mechanism is still to be found:
+over these four samples the swing rises as the held VBP falls in three of
+them, and the plain offset bench, with only row 0 read and the column asleep
+between its two reads, spreads by 1.92 mV at the same corner.

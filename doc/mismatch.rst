@@ -84,7 +84,9 @@ and DDS) and the row driver and column bias as schematics.
      - sigma of OUT
      - 7.68 mV (409.1 to 436.5 mV) at ``reltol=1e-4`` with the held nodes
        started discharged; 11.17 mV (391.2 to 439.3 mV) in the first run at
-       the default tolerance
+       the default tolerance; samples 1, 3, 6 and 8 again with ``abstol=1e-15``
+       and ``chgtol=1e-18``: 11.2 mV (415.7 to 441.4 mV), against 11.7 mV for
+       the same four samples of the 12, see note 7
      - 3 mV (specification)
      - **missed**, see note 3
      - extracted
@@ -140,7 +142,9 @@ and DDS) and the row driver and column bias as schematics.
 One figure misses. The specification's 3 mV offset limit is missed at ff_hot
 when the other 31 rows are read during the integration: 7.68 mV on 12 samples
 at ``reltol=1e-4`` (the first run, at the default tolerance, gave 11.17 mV,
-partly solver error), and the row stays pending. The two samples of the plain offset bench gave 3.70 mV
+partly solver error), and the row stays pending. Four of the samples run
+again with tight current and charge tolerances keep their spread (note 7), so
+the miss is the circuit's. The two samples of the plain offset bench gave 3.70 mV
 before that bench ran at ``reltol=1e-4``. The 10 fA budget of the held bias
 nodes was missed by a factor of about 50 with single switches and is met with
 the guarded held nodes (design notes, "Passive guards could not hold the held
@@ -339,3 +343,65 @@ Notes on the results
    18.99 us, S1 open) COL rises by 44 to 48 mV and never passes its final
    level, so the release shows no ringing at either corner. The "settled
    level" of each window is COL at the window's end.
+
+7. The island-charge run asks whether the reads of the other rows move charge
+   onto a held-off pixel's floating PD. One extracted pixel, with SEL and RST
+   at VSS and 0.5 pA of dark current, sees the column line swing from VDDA to
+   0.6 V and back 62 times in 2 ms, and is then put in a read state (SEL high,
+   COL at 0.6 V) so that PD depends only on the island's charge; a run without
+   the swings is the reference, and 0.1 pA more dark current gives the scale
+   (0.97 uV on PD per electron). At ``reltol=1e-6`` with ``abstol=1e-15`` and
+   ``chgtol=1e-18`` the swings move 1.45 e-, so the circuit conserves the
+   island's charge. At ``reltol=1e-4`` with the default ``abstol`` (1 pA, twice
+   the dark current) and ``chgtol`` (10 fC) they appear to move 106 e-, and
+   the error on the still island alone is 41 e-; with the tight current and
+   charge tolerances, 12 e- and 17 e-. At ff_hot 70 e- is about the 3 mV
+   limit, so the two-frame bench was run again with ``abstol=1e-15`` and
+   ``chgtol=1e-18`` (about an hour a sample, by hand with ngspice on the run
+   decks of ``signoff sim``, seeds 1, 3, 6 and 8, on the circuit of commit
+   4ab13e5, before the release clamp of the next commit):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - OUT, third frame (mV)
+        - OUT, second frame (mV)
+        - same sample at default tolerances (mV)
+        - COL signal minus reset (mV)
+        - held VBP, VCN (mV)
+      * - 1
+        - 424.5
+        - 424.3
+        - 418.7
+        - 155.2
+        - 827.6, 934.3
+      * - 3
+        - 415.7
+        - 414.2
+        - 409.1
+        - 143.1
+        - 830.3, 939.2
+      * - 6
+        - 434.0
+        - 434.2
+        - 427.1
+        - 162.6
+        - 828.1, 937.0
+      * - 8
+        - 441.4
+        - 442.0
+        - 436.5
+        - 169.7
+        - 823.4, 955.4
+
+   The tight tolerances raise every sample by 4.9 to 6.9 mV and remove the
+   drift from the second frame to the third (now -0.6 to +1.4 mV), but the
+   spread stays: 11.2 mV on these four samples against 11.7 mV at the default
+   tolerances (sample sigma). So the spread is the circuit's and not the
+   simulator's, which overturns the reading of note 3 that numerical error
+   set most of it. It lies in the column line's swing from the signal sample to
+   the reset sample (143.1 to 169.7 mV), which in the ``offset`` bench, with
+   only row 0 read, spreads far less (1.92 mV on OUT at ff_hot). Over these
+   four samples the swing rises as the held VBP falls in three of them; the
+   mechanism is not found yet. No design change has been tried on this row.

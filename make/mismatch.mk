@@ -7,7 +7,8 @@ MISMATCH_RUNS := m4_leak cfb release held_droop island_charge offset_frame offse
 # Each run's corner and sample count. The offset runs are cut from 30 samples
 # to 12, 4 and 2 to keep each run within one to two hours. One sample of the
 # 1 ms integration takes 4.5 to 7 minutes, and one of the two-frame
-# offset_frame run about 22.
+# offset_frame run about 60 at its tight current and charge tolerances, so
+# its 12 samples take about two hours on 7 cores.
 MISMATCH_ARGS_m4_leak := --corner ff_hot --samples 200
 MISMATCH_ARGS_cfb := --corner tt --samples 200
 MISMATCH_ARGS_release := --corner ss_cold,ff_hot --samples 0

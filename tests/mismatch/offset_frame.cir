@@ -14,7 +14,12 @@ vphoto photo 0 0.5
 
 * Tighten the truncation tolerance as the offset bench does. At the default
 * of 1e-3, sample 10 read 391.2 mV and 433.1 mV at 1e-4.
-.options reltol=1e-4
+.options reltol=1e-4 abstol=1e-15 chgtol=1e-18
+* The current and charge tolerances go far below the 0.5 pA of dark current:
+* at their defaults (1 pA, 10 fC) the island-charge run put about 100 e- of
+* error on a held-off pixel's floating PD over two frames of swings. With them
+* the drift of OUT from frame 2 to frame 3 fell from 4 to 9 mV to 1.4 mV or
+* less (samples 1, 3, 6 and 8 at ff_hot), and a sample takes about an hour.
 
 * Start the floating held nodes discharged, as in the offset bench
 .ic v(xcol.vbp)=0 v(xcol.vcn)=0 v(xcol.xbias.vbp_s)=0 v(xcol.xbias.vcn_s)=0
