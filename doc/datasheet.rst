@@ -107,8 +107,10 @@ time and is not valid.
    * - 22 to 26
      - RST[r] is high, the column line falls to the reset level
    * - 26
-     - RST_IN[r] falls and the row driver releases the reset line, fast to the
-       knee and then at about 0.065 mV/ns
+     - RST_IN[r] falls and the row driver releases the reset line: its clamp
+       brings it quickly near the level where M4 freezes, and the slow sink
+       then lets it slide, at 0.058 to 0.065 mV/ns where M4 freezes (1.0 to
+       1.5 us after RST_IN falls, at 70 C)
    * - 58
      - RST_END rises and takes the reset line to VSS
    * - 60
@@ -126,7 +128,7 @@ Results
 
 Figures are from ``signoff run signoff/tomlux.toml`` on the extraction of the
 pixel, column load and DDS, with the row drivers and column bias as
-schematics, in the ``.ci/run`` of commit 84c612a in a clean clone. The offset is the sigma of
+schematics, in the ``.ci/run`` of commit 4b5c018 in a clean clone. The offset is the sigma of
 30 mismatch samples a corner. The model's agreement and the sequencer's
 bench, reset test and flow are not built yet.
 
@@ -144,31 +146,31 @@ bench, reset test and flow are not built yet.
      - uV/e-
      - 35.9
      - 29.7
-     - 42.3
+     - 42.2
    * - integral_nonlinearity
      - at most 2
      - %
-     - 0.40
+     - 0.41
      - 0.26
-     - 1.41
+     - 1.44
    * - read_noise (estimate, 70 C)
      - at most 60
      - e- rms
-     - 51.4
-     - 56.4
-     - 47.4
+     - 50.9
+     - 55.5
+     - 47.3
    * - dds_offset_sigma
      - at most 3
      - mV
-     - 1.93
+     - 1.94
      - 2.67
      - 1.92
    * - wake_settling (0 C / 70 C)
      - at most 1000
      - ns
-     - 768.5 / 837.2
-     - 811.6 / 866.3
-     - 743.6 / 818.7
+     - 778.5 / 842.2
+     - 821.6 / 866.3
+     - 748.6 / 823.7
    * - row_time (0 C / 70 C)
      - at most 5000
      - ns
@@ -178,9 +180,9 @@ bench, reset test and flow are not built yet.
    * - active_power
      - at most 120 (tt)
      - uW
-     - 88.7
-     - 82.3 (printed)
-     - 95.8 (printed)
+     - 88.9
+     - 82.4 (printed)
+     - 96.0 (printed)
    * - powerdown_current
      - at most 100
      - nA
@@ -202,13 +204,13 @@ bench, reset test and flow are not built yet.
    * - full_scale_signal
      - at least 562
      - mV
-     - 864.2
-     - 754.2
-     - 977.5
+     - 865.3
+     - 754.9
+     - 978.8
    * - frame_signal
      - at least 281 (tt)
      - mV
-     - 667.5
+     - 667.6
      - 
      - 
    * - CTIA margin along the release, S1 open
@@ -220,9 +222,9 @@ bench, reset test and flow are not built yet.
    * - unclipped range
      - printed only
      - fC
-     - 3.63
+     - 3.64
      - 3.65
-     - 3.58
+     - 3.59
 
 Corners are tt (1.8 V, 27 C), ss_cold (1.71 V, 0 C, resistors and capacitors
 high) and ff_hot (1.89 V, 70 C, resistors and capacitors low). The read noise is

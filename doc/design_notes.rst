@@ -297,7 +297,8 @@ The kit's L=20 um bin gave no operating point
 
 Lengthening the release's slow sink to L=20 um made the operating point fail
 at ss_cold at 70 C, with every node NaN, and L=16 um at the same width did
-not. The slow slope comes instead from L=16 um and 380 fF on RST.
+not. The slow slope comes instead from L=16 um and 380 fF on RST (now about
+620 fF, see "Reset factor: the release clamp and the RST capacitor").
 
 The INL was read beyond the photo-response it is defined over
 -------------------------------------------------------------
@@ -585,6 +586,23 @@ and moved the INL from 0.256 % to 0.223 %, so that bench and ``pixel_gain``
 keep their 5 ns. ``make signoff`` now runs the four configurations at once,
 each on its share of the cores.
 
+The next CI run (commit 4b5c018, clean clone, empty HOME) took 18 min 16 s,
+against 46 min 2 s for commit 84c612a: the column's rows 992 s and its planted
+fault 86 s, with the three cells' sign-offs beside them. Two changes went in
+between. The ``offset`` bench caps its step at 10 us instead of 1 us, which
+cut its iterations by a quarter (7835 to 5911 in ff_hot sample 1) and moved
+OUT by 0.01 mV or less (ff_hot sample 1, ss_cold samples 1 and 2). The three
+cells' sign-offs run at the lowest priority (``nice -n 19``), so they take the
+cores that the column's sign-off leaves idle instead of sharing them while all
+of its runs are queued. The ``frame`` bench, which the sign-off queues after
+the 90 offset runs, started 9.5 minutes into the column's sign-off and took
+about 7 minutes alone. The column's sign-off run alone with ``signoff run -j
+4`` (commit 26b1c34) took 27 minutes (1540 s of rows). Which of the
+two changes saved the most was not measured apart: a run of 4 offset decks at
+once beside 4 other simulations took 25 to 33 s each, against 26 s for one,
+so the cores did not slow each other much, and the 22 minutes that the offset
+row took in the CI run of commit 84c612a are not explained by these runs.
+
 Reset factor: the release clamp and the RST capacitor
 -----------------------------------------------------
 
@@ -707,6 +725,17 @@ not change; RST still reaches VSS before S1 closes (``rst_at_s1_mv`` of 0.003,
 0.005 and -0.002 mV at tt, ss_cold and ff_hot). The planted fault of the slow
 sink (gate on VDDD) still fails read_noise: 110 e- at ff_hot, factor 7.5. Its
 patch was remade against the new schematic.
+
+The CI run of commit 4b5c018 (extraction) reads the same factors, 1.103,
+1.111 and 1.112, with tau_freeze of 714, 692 and 629 ns and tau_loop of 73.7,
+77.0 and 70.2 ns at tt, ss_cold and ff_hot. Read from that run's release
+waveforms, M4 freezes 1334, 1471 and 1034 ns after RST falls, with RST sliding
+at 0.058, 0.061 and 0.065 mV/ns there (0.086 mV/ns at ss_cold before). The
+read noise falls to 50.9, 55.5 and 47.3 e-; every other row moved by 2 % of
+its value or less, the most being INL at ff_hot (1.41 to 1.44 %) and
+settling at ff_hot, 70 C (818.7 to 823.7 ns). RST now rises in about 11 ns
+(10 to 90 %, tt, row driver alone) instead of 6 ns, well inside its four
+cycles.
 
 Offset with the other rows read: the spread is the circuit's
 ------------------------------------------------------------

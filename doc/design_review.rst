@@ -128,7 +128,10 @@ now, or what it still waits for. Figures live in the README's results table.
        only in power-down.
      - ``offset`` bench runs the parked column. The two-frame dark run with
        the other rows read (12 samples at ff_hot, outside CI, ``reltol=1e-4``)
-       gives 7.68 mV of sigma against 3 mV; it is listed as pending, missed.
+       gives 7.68 mV of sigma against 3 mV; four of its samples run again at
+       tight current and charge tolerances keep their spread (11.2 mV), so
+       the miss is the circuit's. It is listed as pending, missed, with no
+       design attempt yet.
    * - S2
      - The power-down figure left out VDDD of the 32 row drivers.
      - Blocks powerdown_current
@@ -159,12 +162,15 @@ now, or what it still waits for. Figures live in the README's results table.
        against a freeze at 230 ns: 1.67 kT·Cfb per release.
      - Blocks read_noise
      - SHR falls at cycle 21 and rises again at cycle 60, so S1 is open while
-       RST falls, and the slow segment of the release is slower (0.065 mV/ns).
+       RST falls. The release clamp is 80 times M4 and RST carries about
+       620 fF, so RST comes near the freeze early and then slides slowly
+       (0.058 to 0.065 mV/ns where M4 freezes).
      - ``noise`` bench takes the loop time constant with S1 open and prints
-       the reset factor at every corner at 70 C: 1.131 at tt, 1.157 at
-       ss_cold and 1.114 at ff_hot in the CI run of commit 84c612a
-       (extraction). The 1.125 of the plan is missed at tt and ss_cold and
-       stays open; the read-noise limit is met at every corner.
+       the reset factor at every corner at 70 C: 1.103 at tt, 1.111 at
+       ss_cold and 1.112 at ff_hot in the CI run of commit 4b5c018
+       (extraction), within the plan's 1.125 with about 0.013 to spare.
+       Fixed; the search is in the design notes ("Reset factor: the release
+       clamp and the RST capacitor").
    * - R17
      - A faster loop during the release moves the lag network of a partly-on
        M4 toward the crossover.
@@ -201,8 +207,8 @@ now, or what it still waits for. Figures live in the README's results table.
      - Blocks dds_offset_sigma at ff_hot
      - Each offset line is worked at ff_hot with caps low; Cfb is a series
        pair for twice the area.
-     - ``offset`` bench, 30 samples at each corner: 1.93, 2.67 and 1.92 mV
-       at tt, ss_cold and ff_hot in the CI run of commit 84c612a
+     - ``offset`` bench, 30 samples at each corner: 1.94, 2.67 and 1.92 mV
+       at tt, ss_cold and ff_hot in the CI run of commit 4b5c018
        (extraction); the runs of Cfb alone and with doubled dark current are
        recorded outside CI.
    * - R22

@@ -112,7 +112,7 @@ T {final pull-down, open while RST_IN is high so it never fights MPU} 1560 340 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CRST model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l65 lab=RST}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l66 lab=VSS}
-T {about 620 fF on RST: the slow sink gives about 0.04 mV/ns, and M4 freezes by 1.5 us, before RST_END, at every corner} 60 1140 0 0 0.2 0.2 {}
+T {about 620 fF on RST: at 70 C M4 freezes 1.0 to 1.5 us after RST falls, before RST_END, with RST sliding at 0.058 to 0.065 mV/ns there} 60 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MRE L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 370 0 0 {name=l1001 lab=RST}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l1002 lab=RST_END}

@@ -29,25 +29,25 @@ The pixel, the column load and the DDS stage are drawn in Magic
 (`layout/*.tcl`) and every bench of the column simulates their extraction;
 the row drivers and the column bias are schematics. The figures below come
 from `signoff run signoff/tomlux.toml` on the extraction, in the `.ci/run` of
-commit 84c612a in a clean clone. The worst corner is given. The sign-off's own
+commit 4b5c018 in a clean clone. The worst corner is given. The sign-off's own
 table calls these figures "on the schematic", because the row drivers and the
 column bias are still schematics.
 
 | Figure | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
 | conversion_gain | at least 15 uV/e- | 29.7 uV/e- | ss_cold | met |
-| integral_nonlinearity | at most 2 % | 1.41 % | ff_hot | met |
-| read_noise (estimate) | at most 60 e- rms | 56.4 e- rms | ss_cold temp=70 | met |
+| integral_nonlinearity | at most 2 % | 1.44 % | ff_hot | met |
+| read_noise (estimate) | at most 60 e- rms | 55.5 e- rms | ss_cold temp=70 | met |
 | dds_offset_sigma | at most 3 mV | 2.67 mV | ss_cold, sigma of 30 samples | met |
 | wake_settling | at most 1000 ns | 866.3 ns | ss_cold temp=70 | met |
 | row_time | at most 5000 ns | 4819.5 ns | ss_cold | met |
-| active_power | at most 120 uW | 88.7 uW | tt | met |
+| active_power | at most 120 uW | 88.9 uW | tt | met |
 | powerdown_current | at most 100 nA | 2.27 nA | ff_hot | met |
 | ctia_phase_margin | at least 60 deg | 94.3 deg | ff_hot | met |
 | dds_phase_margin | at least 60 deg | 73.5 deg | ss_cold | met |
-| frame_signal | at least 281 mV | 667.5 mV | tt | met |
-| full_scale_signal | at least 562 mV | 754.2 mV | ss_cold | met |
-| read_noise_stretch | at most 45 (stretch) e- rms | 56.4 e- rms | ss_cold temp=70 | missed, stretch only |
+| frame_signal | at least 281 mV | 667.6 mV | tt | met |
+| full_scale_signal | at least 562 mV | 754.9 mV | ss_cold | met |
+| read_noise_stretch | at most 45 (stretch) e- rms | 55.5 e- rms | ss_cold temp=70 | missed, stretch only |
 | model_agreement, sequencer rows | as locked | not measured | | not built yet, pending |
 
 The offset row's figure depends on the power-down operating point that its
@@ -60,12 +60,12 @@ weighted by its two samples 1 ms apart, plus the reset noise of the two
 releases, the kT/C of the hold switches and of the bias filters' shares added
 analytically. ngspice's devices are silent in transient and it has no periodic
 noise analysis, so no transient noise run stands behind it. At the worst
-corner it is made of reset 49.0 e- (reset factor 1.157), chain white 22.9 e-,
+corner it is made of reset 48.0 e- (reset factor 1.111), chain white 22.9 e-,
 chain flicker 14.0 e-, filters 6.1 e- and hold 4.2 e- (the CI run above,
 extraction).
-The plan's target of a reset factor of at most 1.125 at 70 C is missed at two
-corners: 1.131 at tt and 1.157 at ss_cold (1.114 at ff_hot), while the
-read-noise limit is met at all three.
+The reset factor at 70 C is 1.103 at tt, 1.111 at ss_cold and 1.112 at
+ff_hot, within the plan's 1.125 at every corner with little to spare (design
+notes, "Reset factor: the release clamp and the RST capacitor").
 
 Each drawn cell also has a configuration of its own (`signoff/pixel.toml`,
 `signoff/column_load.toml`, `signoff/dds.toml`) that checks DRC, LVS and one
@@ -92,12 +92,13 @@ make check     # the tests of the measurement scripts, then every sign-off confi
 `make crossings` and `make mismatch` run the records kept outside CI, and
 `make layout-pictures` redraws the PNGs of the drawn cells. `.ci/run` installs
 what the build needs and runs `make check`, which signs off the four
-configurations at once. Its last run in a clean clone (commit 84c612a, empty
-HOME) took 46 min 2 s of wall time on 8 cores, over the 30 minutes that CI
-aims at; the column's sign-off took all of it (its rows 40 min, the planted
-fault 6 min), with the three cells' sign-offs beside it. The sign-off runs its rows
-in the specification's order, so the `frame` bench (about 16 minutes alone)
-starts only after the offset row's 90 runs of 1 ms (about 22 minutes).
+configurations at once, the three cells' at the lowest priority. Its last
+run in a clean clone (commit 4b5c018, empty HOME) took 18 min 16 s of wall
+time on 8 cores, within the 30 minutes that CI aims at; the column's
+sign-off set it (its rows 992 s, the planted fault 86 s). The sign-off runs its
+rows in the specification's order, so the `frame` bench starts after the
+offset row's 90 runs of 1 ms; in that run it started 9.5 minutes in and took
+7 min 10 s.
 
 ## Layout
 
