@@ -239,6 +239,15 @@ the power-down operating point that its bench starts from by about 0.6 mV, so
 its margin there is small (design notes, "The offset bench spent most of its
 time failing to find an operating point").
 
+One offset case misses. With every row read in turn, the dark level of row 0
+read in the third frame after reset spreads by 7.68 mV at ff_hot (12 samples
+outside CI, commit 84c612a; 8.66 mV on 8 samples of the present circuit in a
+probe run) against the 3 mV limit, because the held VBP still moves from
+frame to frame and the CTIA multiplies that move by about 24 (probe runs in
+the design notes, "Offset with the other rows read: the spread is the
+circuit's"). Until that is fixed, expect the dark level of the first frames
+after reset to spread by several millivolts more than the offset row above.
+
 .. image:: transfer.png
 
 The transfer plot shows OUT above the dark read against the photo-charge for

@@ -762,3 +762,31 @@ the bench keeps the tight tolerances. The mechanism is still to be found:
 over these four samples the swing rises as the held VBP falls in three of
 them, and the plain offset bench, with only row 0 read and the column asleep
 between its two reads, spreads by 1.92 mV at the same corner.
+
+The mechanism was then found with probe copies of the two benches (the current
+circuit, commit 4b5c018, default current and charge tolerances, 8 samples at
+ff_hot, scratch decks not committed): the two-frame bench gave 8.66 mV over
+the 8 samples and the plain offset bench 1.45 mV. In the two-frame bench the
+column line's swing from row 0's reset level in frame 2 to its signal sample
+in frame 3 (140.3 to 167.6 mV) follows the change of the held VBP between
+those two moments with a correlation of -0.97, at -23.8 mV of swing for each
+mV of VBP; VBP moves by -0.44 to +0.76 mV from one frame to the next. The
+residual after that fit is 2.5 mV. In the plain offset bench VBP moves by
+only 0.01 to 0.03 mV between the release and the read (one share between
+them), and the swing is 162.4 to 162.7 mV in the same samples. The gain comes
+from the CTIA itself: VBP sets the load current, the current sets the level of
+PD at which M1 balances it, and a change of that level between the release
+and the next read reaches the column line multiplied by the noise gain, about
+(C_island + Cfb)/Cfb or 45. PD at the read moved by -0.17 to -0.80 mV against
+a steady -0.35 mV with only row 0 read (saved waveforms of samples 3 and 8).
+
+Why VBP still moves from frame to frame was not checked by a run of its own.
+The likely cause is that the held node is still settling: the settle row
+charges it straight from its master, and the row shares (30 fF into 10 pF, 32
+a frame, a 10 ms time constant) then pull it toward the level that they
+sample, which may differ from the settle row's by a sample-dependent amount.
+If so, two frames after the settle row the column has not reached its steady
+state, and a real camera would see this drift in its first frames after
+reset, not only the bench. Fixes to try next: end the settle row on the level that the
+shares converge to, and reduce the load current's dependence on VBP. The row
+stays pending with this analysis and no design attempt yet.

@@ -130,8 +130,9 @@ now, or what it still waits for. Figures live in the README's results table.
        the other rows read (12 samples at ff_hot, outside CI, ``reltol=1e-4``)
        gives 7.68 mV of sigma against 3 mV; four of its samples run again at
        tight current and charge tolerances keep their spread (11.2 mV), so
-       the miss is the circuit's. It is listed as pending, missed, with no
-       design attempt yet.
+       the miss is the circuit's: probe runs tie it to the held VBP's move
+       from one frame to the next (design notes). It is listed as pending,
+       missed, with no design attempt yet.
    * - S2
      - The power-down figure left out VDDD of the 32 row drivers.
      - Blocks powerdown_current

@@ -403,5 +403,15 @@ Notes on the results
    set most of it. It lies in the column line's swing from the signal sample to
    the reset sample (143.1 to 169.7 mV), which in the ``offset`` bench, with
    only row 0 read, spreads far less (1.92 mV on OUT at ff_hot). Over these
-   four samples the swing rises as the held VBP falls in three of them; the
-   mechanism is not found yet. No design change has been tried on this row.
+   four samples the swing rises as the held VBP falls in three of them. Probe
+   copies of the two benches on the circuit of commit 4b5c018 (8 samples at
+   ff_hot, default tolerances; scratch decks, not committed) then showed the
+   mechanism: the swing follows the change of the held VBP between row 0's
+   release in frame 2 and its read in frame 3 (correlation -0.97, -23.8 mV of
+   swing a mV of VBP, 2.5 mV left after the fit). The CTIA's noise gain of
+   about 45 multiplies the shift of PD's balance level that a change of load current
+   brings (design notes, "Offset with the other rows read: the spread is the
+   circuit's"). Why VBP still moves two frames after the settle row is not yet
+   checked by a run of its own; the likely cause is that the held node is
+   still settling from the settle row. No design change has been tried on
+   this row yet.
