@@ -780,13 +780,21 @@ and the next read reaches the column line multiplied by the noise gain, about
 (C_island + Cfb)/Cfb or 45. PD at the read moved by -0.17 to -0.80 mV against
 a steady -0.35 mV with only row 0 read (saved waveforms of samples 3 and 8).
 
-Why VBP still moves from frame to frame was not checked by a run of its own.
-The likely cause is that the held node is still settling: the settle row
-charges it straight from its master, and the row shares (30 fF into 10 pF, 32
-a frame, a 10 ms time constant) then pull it toward the level that they
-sample, which may differ from the settle row's by a sample-dependent amount.
-If so, two frames after the settle row the column has not reached its steady
-state, and a real camera would see this drift in its first frames after
-reset, not only the bench. Fixes to try next: end the settle row on the level that the
-shares converge to, and reduce the load current's dependence on VBP. The row
-stays pending with this analysis and no design attempt yet.
+VBP moves from frame to frame because the held node is still settling. In the
+settle row the master runs at four times its current through MPM and MPM2 in
+parallel, and the held VBP is connected to it directly; in every later row the
+share samples the master at its own current, through MPM alone. A third probe
+(the plain offset bench cut to 12 us, 8 samples at ff_hot, the same seeds)
+measured both levels: the held VBP that the settle row leaves differs from the
+master at its row current by -8.27 to +2.67 mV, by the mismatch between MPM2
+and MPM. That difference sets the move of the held VBP from frame 2 to frame 3
+in the two-frame probe (correlation 0.92, 0.093 of it a frame, as 32 shares of
+30 fF into 10 pF give). The held VCN differs from its master's row level by
+-17 to +13 mV in the same way. So two frames after reset the column has not
+reached its steady state, and a real camera would see this drift in its first
+frames, about 10 % of the start error a frame, not only the bench. Fixes to
+try next: end the settle row's boost before SETTLE falls, so the held nodes
+land on the level that the shares sample (this needs a control in the settle
+row that the sequencer does not give yet), and reduce the load current's
+dependence on VBP. The row stays pending with this analysis and no design
+attempt yet.

@@ -411,7 +411,9 @@ Notes on the results
    swing a mV of VBP, 2.5 mV left after the fit). The CTIA's noise gain of
    about 45 multiplies the shift of PD's balance level that a change of load current
    brings (design notes, "Offset with the other rows read: the spread is the
-   circuit's"). Why VBP still moves two frames after the settle row is not yet
-   checked by a run of its own; the likely cause is that the held node is
-   still settling from the settle row. No design change has been tried on
-   this row yet.
+   circuit's"). VBP still moves two frames after reset because the settle row
+   leaves the held node at the master's level at four times its current,
+   -8.27 to +2.67 mV away from the level that the row shares sample, and the
+   shares close about 9 % of that gap a frame (correlation 0.92 over the same
+   8 samples, a third probe). No design change has been tried on this row
+   yet.

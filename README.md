@@ -92,10 +92,12 @@ make check     # the tests of the measurement scripts, then every sign-off confi
 `make crossings` and `make mismatch` run the records kept outside CI, and
 `make layout-pictures` redraws the PNGs of the drawn cells. `.ci/run` installs
 what the build needs and runs `make check`, which signs off the four
-configurations at once, the three cells' at the lowest priority. Its last
-run in a clean clone (commit 4b5c018, empty HOME) took 18 min 16 s of wall
-time on 8 cores, within the 30 minutes that CI aims at; the column's
-sign-off set it (its rows 992 s, the planted fault 86 s). The sign-off runs its
+configurations at once, the three cells' at the lowest priority. Its run in
+a clean clone of commit 4b5c018 (empty HOME) took 18 min 16 s of wall time on
+8 cores, within the 30 minutes that CI aims at; the column's sign-off set it
+(its rows 992 s, the planted fault 86 s). The next run, of commit 6b7c871,
+which changed only documents, a schematic comment and `signoff/pending`, took
+15 min 32 s and reproduced every figure. The sign-off runs its
 rows in the specification's order, so the `frame` bench starts after the
 offset row's 90 runs of 1 ms; in that run it started 9.5 minutes in and took
 7 min 10 s.
