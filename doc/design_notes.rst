@@ -786,8 +786,9 @@ parallel, and the held VBP is connected to it directly; in every later row the
 share samples the master at its own current, through MPM alone. A third probe
 (the plain offset bench cut to 12 us, 8 samples at ff_hot, the same seeds)
 measured both levels: the held VBP that the settle row leaves differs from the
-master at its row current by -8.27 to +2.67 mV, by the mismatch between MPM2
-and MPM. That difference sets the move of the held VBP from frame 2 to frame 3
+master at its row current by -8.27 to +2.67 mV. The boost devices are drawn
+at the same density as the master's, so their mismatch (MNM2 against MNM,
+MPM2 against MPM) is the likely source; that was not run apart. That difference sets the move of the held VBP from frame 2 to frame 3
 in the two-frame probe (correlation 0.92, 0.093 of it a frame, as 32 shares of
 30 fF into 10 pF give). The held VCN differs from its master's row level by
 -17 to +13 mV in the same way. So two frames after reset the column has not
