@@ -19,7 +19,8 @@ vphoto photo 0 0.5
 * at their defaults (1 pA, 10 fC) the island-charge run put about 100 e- of
 * error on a held-off pixel's floating PD over two frames of swings. With them
 * the drift of OUT from frame 2 to frame 3 fell from 4 to 9 mV to 1.4 mV or
-* less (samples 1, 3, 6 and 8 at ff_hot), and a sample takes about an hour.
+* less (samples 1, 3, 6 and 8 at ff_hot, circuit of commit 4ab13e5), and a
+* sample takes about an hour.
 
 * Start the floating held nodes discharged, as in the offset bench
 .ic v(xcol.vbp)=0 v(xcol.vcn)=0 v(xcol.xbias.vbp_s)=0 v(xcol.xbias.vcn_s)=0
