@@ -44,6 +44,7 @@ set high = "$&supply"
 alter @vwake_settle[pwl] = [ 0 0 1 0 ]
 alter @vbias_settle[pwl] = [ 0 0 1 0 ]
 alter @vsettle[pwl] = [ 0 0 1 0 ]
+alter @vboost[pwl] = [ 0 0 1 0 ]
 alter @vwake[pwl] = [ 0 $high 1 $high ]
 alter @vbias_enable[pwl] = [ 0 $high 1 $high ]
 alter @vsel[pwl] = [ 0 $high 1 $high ]

@@ -1,6 +1,6 @@
 * Tomlux row controls from PWL sources
 *
-* A settle row at settle_start (WAKE 0-96, SETTLE 0-80), then one row every
+* A settle row at settle_start (WAKE 0-96, SETTLE 0-80, BOOST 0-40), then one row every
 * row_period from row_start on, in 50 ns clock cycles with 1 ns edges:
 * WAKE 0-96, SEL 0-86, TX 2-86, SHS 0-20, SHR 0-21 and 60-84, HOLD 21-96,
 * RST 22-26, RST_END 58-86. Photo charge for a read belongs in cycles 88 to 100
@@ -10,6 +10,7 @@
 
 * settle row
 vsettle settle_drive 0 pwl(0 0 {settle_start} 0 {settle_start+edge} {vddd} {settle_start+80*cycle} {vddd} {settle_start+80*cycle+edge} 0)
+vboost boost_drive 0 pwl(0 0 {settle_start} 0 {settle_start+edge} {vddd} {settle_start+40*cycle} {vddd} {settle_start+40*cycle+edge} 0)
 vwake_settle wake_drive wake_rows pwl(0 0 {settle_start} 0 {settle_start+edge} {vddd} {settle_start+96*cycle} {vddd} {settle_start+96*cycle+edge} 0)
 vbias_settle bias_enable bias_rows pwl(0 0 {settle_start} 0 {settle_start+20n} {vddd} {settle_start+96*cycle} {vddd} {settle_start+96*cycle+20n} 0)
 

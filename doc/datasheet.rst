@@ -52,6 +52,11 @@ Ports
    * - SETTLE
      - input
      - high in the settle row after reset: the bias filters are bypassed and charged
+   * - BOOST
+     - input
+     - high in the first part of the settle row only: the bias masters run at four
+       times their current to charge the held nodes; must fall while SETTLE is
+       still high
    * - TX
      - input
      - turns the shared load on; while low the column line is parked at VDDA
@@ -85,7 +90,10 @@ Operation
 
 One row takes 100 cycles of the 20 MHz clock. After reset the sequencer
 (``rtl/sequencer.sv``) runs one settle row, with WAKE high for 96 cycles,
-SETTLE high for the first 80 and no row selected. It then reads the 32 rows
+SETTLE high for the first 80, BOOST high for the first 40 and no row
+selected. The masters of VBP and VCN run at four times their current while
+BOOST is high and at their own current for the last 40 cycles of the bypass,
+so the held nodes are left at the level of the masters as a row sees them. It then reads the 32 rows
 back to back and leaves the column powered down for the rest of each 1 ms
 frame. The first frame after the settle row releases every pixel for the first
 time and is not valid.

@@ -153,9 +153,10 @@ now, or what it still waits for. Figures live in the README's results table.
      - VBP and VCN are held on switched-capacitor filters in ``column_bias``:
        a sample capacitor takes the master in each row while TX is high and
        shares it with the held capacitor in cycles 86 to 96, while HOLD is
-       high and TX low (10 ms on VBP, 6 ms on VCN). In the settle row after reset (SETTLE) the masters run at four
-       times their current and charge the held nodes directly. The load
-       is switched off by VCP.
+       high and TX low (10 ms on VBP, 6 ms on VCN). In the settle row after
+       reset (SETTLE) the held nodes are charged from the masters directly,
+       at four times their current for the first 40 cycles (BOOST) and at
+       their own current for the last 40. The load is switched off by VCP.
      - ``noise`` bench at every corner at 70 C prints the bias path that is
        left (``chain_bias_e``) and the filters' own term (``filter_e``).
    * - R16

@@ -11,6 +11,7 @@ module sequencer #(
     input  logic            rst_n,
     output logic            wake,
     output logic            settle,
+    output logic            boost,
     output logic            tx,
     output logic            shs,
     output logic            shr,
@@ -31,6 +32,7 @@ module sequencer #(
     localparam logic [PHASE_BITS-1:0] SIGNAL_OFF  = PHASE_BITS'(21);
     localparam logic [PHASE_BITS-1:0] RST_ON      = PHASE_BITS'(22);
     localparam logic [PHASE_BITS-1:0] RST_OFF     = PHASE_BITS'(26);
+    localparam logic [PHASE_BITS-1:0] BOOST_OFF   = PHASE_BITS'(40);
     localparam logic [PHASE_BITS-1:0] RST_END_ON  = PHASE_BITS'(58);
     localparam logic [PHASE_BITS-1:0] RESET_ON    = PHASE_BITS'(60);
     localparam logic [PHASE_BITS-1:0] SETTLE_OFF  = PHASE_BITS'(80);
@@ -85,6 +87,7 @@ module sequencer #(
         if (!rst_n) begin
             wake    <= 1'b0;
             settle  <= 1'b0;
+            boost   <= 1'b0;
             tx      <= 1'b0;
             shs     <= 1'b0;
             shr     <= 1'b0;
@@ -95,6 +98,7 @@ module sequencer #(
         end else begin
             wake    <= (settling || active) && phase < WAKE_OFF;
             settle  <= settling && phase < SETTLE_OFF;
+            boost   <= settling && phase < BOOST_OFF;
             tx      <= active && phase >= TX_ON && phase < SELECT_OFF;
             shs     <= active && phase < SHS_OFF;
             shr     <= active && (phase < SIGNAL_OFF || (phase >= RESET_ON && phase < RESET_OFF));

@@ -9,13 +9,15 @@ with a column bias that powers down between rows, a delta difference sampling
 from the 20 MHz clock.
 
 ```
- CLK, RST_N --> sequencer.sv --> WAKE SETTLE TX SHS SHR HOLD RST_END, SEL_IN[31:0] RST_IN[31:0]
+ CLK, RST_N --> sequencer.sv --> WAKE SETTLE BOOST TX SHS SHR HOLD RST_END, SEL_IN[31:0] RST_IN[31:0]
 
  SEL_IN[r], RST_IN[r], RST_END --> row_driver[r] --> SEL[r], RST[r]
                                                |
  PD[r] (photodiode) ---------------------> pixel[r] (x32) ---- COL ----+---- column_load (TX)
                                                                       |
- IBIAS, TX, SETTLE --> column_bias --> VBP VCP VCN VBD VCD VBR VREF  +---- dds ----> OUT (500 fF)
+                                                                      +---- dds ----> OUT (500 fF)
+
+ IBIAS, TX, SETTLE, BOOST --> column_bias --> VBP VCP VCN VBD VCD VBR VREF
 ```
 
 The design, its ports and its figures over corners are in the datasheet
