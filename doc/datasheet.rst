@@ -248,13 +248,15 @@ its margin there is small (design notes, "The offset bench spent most of its
 time failing to find an operating point").
 
 One offset case misses. With every row read in turn, the dark level of row 0
-read in the third frame after reset spreads by 7.68 mV at ff_hot (12 samples
-outside CI, commit 84c612a; 8.66 mV on 8 samples of the present circuit in a
-probe run) against the 3 mV limit, because the held VBP still moves from
-frame to frame and the CTIA multiplies that move by about 24 (probe runs in
-the design notes, "Offset with the other rows read: the spread is the
-circuit's"). Until that is fixed, expect the dark level of the first frames
-after reset to spread by several millivolts more than the offset row above.
+read in the third frame after reset spreads by 4.81 mV at ff_hot (12 samples
+outside CI, commit 1bb2dda, "Mismatch and start-up runs") against the 3 mV
+limit. The settle row leaves the held VBP and VCN a few millivolts away from
+the level that the row shares hold them at, the shares close about 9 % of
+that gap a frame, and the CTIA multiplies each move of VBP between a
+pixel's release and its read by about 30 (design notes, "Offset with the
+other rows read: the boost ends before the bypass opens"). Expect the dark
+level of the first frames after reset to drift by several millivolts and to
+spread by more than the offset row above, for some 40 frames.
 
 .. image:: transfer.png
 

@@ -799,3 +799,96 @@ land on the level that the shares sample (this needs a control in the settle
 row that the sequencer does not give yet), and reduce the load current's
 dependence on VBP. The row stays pending with this analysis and no design
 attempt yet.
+
+Offset with the other rows read: the boost ends before the bypass opens
+-----------------------------------------------------------------------
+
+The third attempt on the two-frame offset changed the design, as the analysis
+above asked. The sequencer gained a BOOST output, high for the first 40 cycles
+of the settle row, and ``column_bias`` now takes the fourfold current of both
+masters from BOOST instead of SETTLE. SETTLE still holds the bypass closed to
+cycle 80, so for the last 2 us of the settle row the held VBP and VCN follow
+their masters at the masters' own current, the current at which every row
+samples them. ``tomlux_column``, the playback of the sequencer, the row
+controls of the benches and the benches that drive ``column_bias`` alone
+carry the new port.
+
+A landing probe showed a second fault at ss_cold. The VCN sample switch
+(lvt, body at VSS) and share switch (standard nMOS, body on vcn_s) pass about
+1.0 V with 1.71 V on their gates, so the bypass hardly conducts there: the
+settle row left the held VCN at 0.932 V against a master of 1.015 V (probe
+deck, nominal, schematic bias), and every share then moved it by about
+0.5 mV. MSCN now sits in the p-well of MHCN, on vcn_s, and MHCN is lvt. The
+held VCN then lands at 0.992 V in the same probe. The rest of the gap is the
+master itself: 5 pF on the VCN master at its own 2 uA settles with a time
+constant of about 1.8 us at ss_cold, and during BOOST the master sits 65 mV
+low because its boost switch MNB3 passes 1 V just as poorly. Both are left as
+they are here.
+
+The new ``held_landing`` run (``make mismatch``) measures what the settle row
+leaves. After the settle row it reads eight rows back to back and takes the
+gap from the landed held node to the level that the shares converge to, from
+the drift of the held node over the eight shares and the share fraction of
+the MIM sizes. Its rows ask for 0.3 mV or less in every sample. Eight samples
+a corner (``signoff sim tests/mismatch/mismatch.toml held_landing --corner
+tt,ss_cold,ff_hot --samples 8 -j 2``, extracted core, bias as schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBP gap (mV)
+     - VCN gap (mV)
+   * - tt
+     - -5.30 to -4.64
+     - -7.36 to -1.40
+   * - ss_cold
+     - -4.55 to -3.76
+     - 26.5 to 53.3
+   * - ff_hot
+     - 3.45 to 6.98
+     - -12.97 to -4.29
+
+The same formula on a probe of the previous circuit (commit 1bf5248, eight
+samples at ff_hot, not committed) gave a VBP gap of -4.34 to +9.37 mV and a
+VCN gap of -16.6 to +5.5 mV. Ending the boost early took the boost devices'
+mismatch out of the VBP gap, whose sigma over the eight samples is 0.25 mV
+at tt, 0.30 mV at ss_cold and 1.37 mV at ff_hot, but the gap itself is still
+-5 to +7 mV and misses the 0.3 mV rows at every corner. The shares do not converge to the master. They
+converge to the master plus the charge that the sample switch leaves on the
+30 fF sample capacitor when it opens, plus the charge that the share switch
+pumps into the held node each time it closes and opens, and neither reaches
+the held node when the bypass opens once. Their sum is negative at tt and
+ss_cold and positive at ff_hot. The held VCN has a third term:
+it couples to the 32 cascodes' drains, so the level it is held at during a
+row's share, with the column line near the reset level, is not the level it
+takes in the settle row with the column line near VDDA. Landing within
+0.3 mV therefore needs the settle row to land the held nodes through the same
+switches in the same state as a row, or switches whose charge cancels, and
+the VCN master needs more speed at ss_cold. This is left open.
+
+The two-frame offset run on this circuit (``signoff sim
+tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 12 -j 6``,
+extracted core, bias and row drivers as schematics, about 65 minutes a sample)
+gives 4.81 mV against 7.68 mV for the first bench attempt on the same 12
+seeds, still over the 3 mV limit. OUT of row 0 moves by 0.0 to 2.0 mV from
+the second frame to the third. The mechanism is the one found above, now
+with a smaller and one-sided VBP move: the held VBP rises by 0.17 to 0.60 mV
+from row 0's release in frame 2 to its read in frame 3, and the column line's
+swing follows it at -32 mV a mV (correlation -0.96 over the 12 samples, 1.3 mV
+left after the fit). The move is the ff_hot gap of the table above, closed by
+about 9 % a frame, so its spread is the gap's 1.4 mV spread at ff_hot. Three
+recorded attempts now stand on this row (the two bench attempts above and this
+design attempt), its best figure is 4.81 mV, and it stays in
+``signoff/pending``. The landing fix that it needs is the one the previous
+paragraph describes.
+
+Neither change moved a row of the column sign-off by much in single-corner
+runs on the extraction (``signoff sim signoff/tomlux.toml BENCH --corner
+CORNER``): read noise 50.94 e- at tt and 55.50 e- at ss_cold (50.9 and 55.5
+before), wake settling 842.0 ns at tt and 70 C, frame signal 666.9 mV at tt,
+gain 30.2 uV/e- and INL 0.26 % at ss_cold (29.7 and 0.26 before), full scale
+865.4 mV at tt. The offset row at ss_cold, whose margin was smallest, reads
+2.18 mV on its 30 samples against 2.67 mV in the CI run of commit 4b5c018.
+The held VCN now lands closer to its master there, but which of the two
+changes moved the offset was not run apart.

@@ -5,7 +5,9 @@ The column plan was reviewed before any design work by reviews that were given
 only the requirements and the plan. Each finding below is a failing case that
 the review worked by hand, with the fix taken into the design and the bench or
 run that covers it. A second set of cases (S1 to S3) came later from reading the
-plan and the specification, without simulation.
+plan and the specification, without simulation. R15 to R23 came from the
+first transistor cut's figures, and R24 to R26 from a review of the drawn
+column's mode changes whose cases were simulated on its extraction.
 
 The last column says whether the covering bench exists and runs in the sign-off
 now, or what it still waits for. Figures live in the README's results table.
@@ -235,3 +237,34 @@ now, or what it still waits for. Figures live in the README's results table.
        the bench.
      - ``noise`` bench prints ``filter_vbp_e``, ``filter_vcn_e`` and
        ``filter_e``.
+   * - R24
+     - One SETTLE edge ended the settle row's fourfold boost and opened the
+       filters' bypass together, so the held VBP and VCN kept the boosted
+       masters' level, several millivolts off the level that the row shares
+       hold, and the column drifted for about 40 frames after reset.
+     - Blocks dds_offset_sigma in the first frames
+     - A BOOST control from the sequencer ends the boost at cycle 40 of the
+       settle row while SETTLE keeps the bypass closed to cycle 80. The VCN
+       sample and share switches are lvt in one p-well on vcn_s, so the
+       bypass conducts near 1 V at ss_cold. Partly fixed: the held nodes
+       still land -5 to +7 mV (VBP) and up to 53 mV (VCN, ss_cold) off the
+       share level, against 0.3 mV, because the shares add the switches'
+       charge and the VCN master settles slowly at ss_cold (design notes,
+       "Offset with the other rows read: the boost ends before the bypass
+       opens").
+     - ``held_landing`` and ``offset_frame`` in ``make mismatch``, recorded
+       outside CI ("Mismatch and start-up runs"). Open, in
+       ``signoff/pending`` as ``dark_with_other_rows``.
+   * - R25
+     - SEL's high level is VDDD and M3 sits in M1's source, so a change of
+       VDDD between a pixel's release and its read reaches the column line
+       through the noise gain of about 45 (up to 3.7 e- per mV at ss_cold).
+     - Loses read noise and offset in a real chip
+     - Not yet worked on.
+     - No bench yet. Open.
+   * - R26
+     - The V* replica MNBR places the release clamp's knee and the slow sink,
+       and its mismatch moves the freeze by about 120 ns sigma at ss_cold.
+     - Loses read-noise margin across columns
+     - Not yet worked on.
+     - No bench yet. Open.

@@ -33,9 +33,16 @@ each::
     make mismatch MISMATCH_RUNS=offset MISMATCH_JOBS=1
     make mismatch MISMATCH_RUNS=offset_dark2 MISMATCH_JOBS=1
 
+After the settle row gained BOOST (commit 1bb2dda), the landing run and the
+two-frame offset run were made again on that circuit, side by side::
+
+    make mismatch MISMATCH_RUNS=held_landing MISMATCH_JOBS=2
+    signoff sim tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 12 -j 6 --out build/mismatch/offset_frame
+
 The sample counts in ``make/mismatch.mk`` are the ones that ran. Each offset
 run was cut from the 30 samples of the sign-off row: ``offset_frame`` to 12,
-``offset_dark2`` to 4 and ``offset`` to 2. A sigma from so few samples is
+``offset_dark2`` to 4 and ``offset`` to 2, and ``held_landing`` to 8 a
+corner. A sigma from so few samples is
 uncertain by 30 % to 70 %, so read those rows as a first look.
 
 The configuration ``tests/mismatch/mismatch.toml`` has the library, layout
@@ -91,6 +98,23 @@ and DDS) and the row driver and column bias as schematics.
      - **missed**, see note 3
      - extracted
      - ``signoff sim tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 12 -j 7 --out build/mismatch/offset_frame``
+   * - Offset, other 31 rows read, as above, on the circuit with BOOST
+       (commit 1bb2dda), ff_hot, 12 samples
+     - sigma of OUT
+     - 4.81 mV (413.0 to 429.5 mV), second frame 5.37 mV
+     - 3 mV (specification)
+     - **missed**, see note 8
+     - extracted
+     - ``signoff sim tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 12 -j 6 --out build/mismatch/offset_frame``
+   * - Held nodes after the settle row against their share level, tt,
+       ss_cold and ff_hot, 8 samples a corner (cut from 30), circuit with BOOST
+     - share level less landed level, VBP and VCN
+     - VBP -5.30 to -4.64, -4.55 to -3.76 and 3.45 to 6.98 mV; VCN -7.36 to
+       -1.40, 26.5 to 53.3 and -12.97 to -4.29 mV (tt, ss_cold, ff_hot)
+     - 0.3 mV or less in every sample (plan)
+     - **missed** at every corner, see note 8
+     - extracted core, bias as schematic
+     - ``make mismatch MISMATCH_RUNS=held_landing MISMATCH_JOBS=2``
    * - Offset, 1 pA dark current on row 0, ff_hot, 4 samples (cut from 30)
      - sigma of OUT
      - 2.29 mV (563.5 to 568.8 mV)
@@ -139,10 +163,12 @@ and DDS) and the row driver and column bias as schematics.
      - extracted pixel alone
      - ``signoff sim tests/mismatch/mismatch.toml island_charge --corner ff_hot --samples 0 -j 1``
 
-One figure misses. The specification's 3 mV offset limit is missed at ff_hot
-when the other 31 rows are read during the integration: 7.68 mV on 12 samples
-at ``reltol=1e-4`` (the first run, at the default tolerance, gave 11.17 mV,
-partly solver error), and the row stays pending. Four of the samples run
+Two figures miss. The specification's 3 mV offset limit is missed at ff_hot
+when the other 31 rows are read during the integration: 4.81 mV on 12 samples
+with the settle row's boost ended before its bypass opens, 7.68 mV before
+that at ``reltol=1e-4`` (the first run, at the default tolerance, gave
+11.17 mV, partly solver error), and the row stays pending. The held nodes
+miss the plan's 0.3 mV landing at every corner (note 8). Four of the samples run
 again with tight current and charge tolerances keep their spread (note 7), so
 the miss is the circuit's. The two samples of the plain offset bench gave 3.70 mV
 before that bench ran at ``reltol=1e-4``. The 10 fA budget of the held bias
@@ -417,3 +443,28 @@ Notes on the results
    shares close about 9 % of that gap a frame (correlation 0.92 over the same
    8 samples, a third probe). No design change has been tried on this row
    yet.
+
+8. The landing run starts from power-on with the held nodes discharged, runs
+   the settle row and then eight rows back to back, and reads each held node
+   after the settle row and after the eighth share, both in power-down. A
+   share moves a held node by a = Cs/(Cs + Ch) of its gap to the level that
+   the shares converge to, so that gap is the drift over the eight shares
+   divided by 1 - (1 - a)^8, with a taken from the MIM sizes at typical
+   (0.00297 for VBP, 0.00504 for VCN; the capacitor corners move it by 6 % or
+   less). On the previous circuit the same formula, applied to a probe deck
+   of the same timing at ff_hot (commit 1bf5248, eight samples, not
+   committed), gave -4.34 to +9.37 mV on VBP and -16.6 to +5.5 mV on VCN.
+   With BOOST the VBP gap's sigma is 0.25, 0.30 and 1.37 mV at tt, ss_cold
+   and ff_hot, but its mean stays 4 to 5 mV off zero, because the shares
+   add the sample and share switches' charge to the master's level and the
+   bypass does not. At ss_cold the held VCN also lands 26 to 53 mV low,
+   because its master settles 5 pF slowly at its own current.
+
+   The two-frame run on the same circuit gives 4.81 mV (samples 1 to 12, mV,
+   third frame: 416.7, 420.5, 428.2, 417.5, 422.8, 426.1, 421.6, 421.3,
+   429.5, 413.0, 423.8, 419.4). The column line's swing from the signal
+   sample to the reset sample of row 0 (143.0 to 158.0 mV) follows the rise
+   of the held VBP between row 0's release in frame 2 and its read in frame 3
+   (0.17 to 0.60 mV) at -32 mV a mV, with a correlation of -0.96 and 1.3 mV
+   left after the fit. The design notes ("Offset with the other rows read:
+   the boost ends before the bypass opens") give the analysis.
