@@ -211,8 +211,8 @@ now, or what it still waits for. Figures live in the README's results table.
      - Blocks dds_offset_sigma at ff_hot
      - Each offset line is worked at ff_hot with caps low; Cfb is a series
        pair for twice the area.
-     - ``offset`` bench, 30 samples at each corner: 1.94, 2.67 and 1.92 mV
-       at tt, ss_cold and ff_hot in the CI run of commit 4b5c018
+     - ``offset`` bench, 30 samples at each corner: 2.16, 2.18 and 2.20 mV
+       at tt, ss_cold and ff_hot in the CI run of commit aa5ae4f
        (extraction); the runs of Cfb alone and with doubled dark current are
        recorded outside CI.
    * - R22

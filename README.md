@@ -31,31 +31,40 @@ The pixel, the column load and the DDS stage are drawn in Magic
 (`layout/*.tcl`) and every bench of the column simulates their extraction;
 the row drivers and the column bias are schematics. The figures below come
 from `signoff run signoff/tomlux.toml` on the extraction, in the `.ci/run` of
-commit 4b5c018 in a clean clone. The worst corner is given. The sign-off's own
+commit aa5ae4f in a clean clone. The worst corner is given. The sign-off's own
 table calls these figures "on the schematic", because the row drivers and the
 column bias are still schematics.
 
 | Figure | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| conversion_gain | at least 15 uV/e- | 29.7 uV/e- | ss_cold | met |
-| integral_nonlinearity | at most 2 % | 1.44 % | ff_hot | met |
+| conversion_gain | at least 15 uV/e- | 30.2 uV/e- | ss_cold | met |
+| integral_nonlinearity | at most 2 % | 1.41 % | ff_hot | met |
 | read_noise (estimate) | at most 60 e- rms | 55.5 e- rms | ss_cold temp=70 | met |
-| dds_offset_sigma | at most 3 mV | 2.67 mV | ss_cold, sigma of 30 samples | met |
-| wake_settling | at most 1000 ns | 866.3 ns | ss_cold temp=70 | met |
+| dds_offset_sigma | at most 3 mV | 2.20 mV | ff_hot, sigma of 30 samples | met |
+| wake_settling | at most 1000 ns | 856.3 ns | ss_cold temp=70 | met |
 | row_time | at most 5000 ns | 4819.5 ns | ss_cold | met |
 | active_power | at most 120 uW | 88.9 uW | tt | met |
-| powerdown_current | at most 100 nA | 2.27 nA | ff_hot | met |
+| powerdown_current | at most 100 nA | 2.25 nA | ff_hot | met |
 | ctia_phase_margin | at least 60 deg | 94.3 deg | ff_hot | met |
 | dds_phase_margin | at least 60 deg | 73.5 deg | ss_cold | met |
-| frame_signal | at least 281 mV | 667.6 mV | tt | met |
-| full_scale_signal | at least 562 mV | 754.9 mV | ss_cold | met |
+| frame_signal | at least 281 mV | 666.9 mV | tt | met |
+| full_scale_signal | at least 562 mV | 757.5 mV | ss_cold | met |
 | read_noise_stretch | at most 45 (stretch) e- rms | 55.5 e- rms | ss_cold temp=70 | missed, stretch only |
 | model_agreement, sequencer rows | as locked | not measured | | not built yet, pending |
 
-The offset row's figure depends on the power-down operating point that its
-bench starts from by about 0.6 mV at ss_cold, so its margin there is small;
-the design notes give the runs ("The offset bench spent most of its time
-failing to find an operating point").
+The offset row reads 2.16, 2.18 and 2.20 mV at tt, ss_cold and ff_hot. Its
+bench starts from a power-down operating point that ngspice finds only by its
+transient fallback in some samples, which moved the ss_cold figure by about
+0.6 mV in earlier runs (design notes, "The offset bench spent most of its
+time failing to find an operating point").
+
+One offset case outside the sign-off misses the 3 mV limit: with the other
+31 rows read during the integration, row 0's dark level in the third frame
+after reset spreads by 4.81 mV at ff_hot (12 samples, commit 1bb2dda,
+extraction), because the settle row leaves the held VBP a few millivolts off
+the level that the row shares hold it at. Three attempts are recorded, and
+the case stays in `signoff/pending` as `dark_with_other_rows` ("Mismatch and
+start-up runs", note 8).
 
 The read-noise figure is an estimate: the `.noise` spectrum of the chain,
 weighted by its two samples 1 ms apart, plus the reset noise of the two
@@ -66,7 +75,7 @@ corner it is made of reset 48.0 e- (reset factor 1.111), chain white 22.9 e-,
 chain flicker 14.0 e-, filters 6.1 e- and hold 4.2 e- (the CI run above,
 extraction).
 The reset factor at 70 C is 1.103 at tt, 1.111 at ss_cold and 1.112 at
-ff_hot, within the plan's 1.125 at every corner with little to spare (design
+ff_hot (the same run), within the plan's 1.125 at every corner with little to spare (design
 notes, "Reset factor: the release clamp and the RST capacitor").
 
 Each drawn cell also has a configuration of its own (`signoff/pixel.toml`,
@@ -95,14 +104,12 @@ make check     # the tests of the measurement scripts, then every sign-off confi
 `make layout-pictures` redraws the PNGs of the drawn cells. `.ci/run` installs
 what the build needs and runs `make check`, which signs off the four
 configurations at once, the three cells' at the lowest priority. Its run in
-a clean clone of commit 4b5c018 (empty HOME) took 18 min 16 s of wall time on
-8 cores, within the 30 minutes that CI aims at; the column's sign-off set it
-(its rows 992 s, the planted fault 86 s). The next run, of commit 6b7c871,
-which changed only documents, a schematic comment and `signoff/pending`, took
-15 min 32 s and reproduced every figure. The sign-off runs its
-rows in the specification's order, so the `frame` bench starts after the
-offset row's 90 runs of 1 ms; in that run it started 9.5 minutes in and took
-7 min 10 s.
+a clean clone of commit aa5ae4f (empty HOME, `CI=true`) took 18 min 38 s of
+wall time on 8 cores, within the 30 minutes that CI aims at; the column's
+sign-off set it (its rows 1007 s, the planted fault 104 s). Earlier runs took
+15 min 32 s to 18 min 16 s. The sign-off runs its rows in the
+specification's order, so the `frame` bench starts after the offset row's 90
+runs of 1 ms; it takes about 7 minutes alone.
 
 ## Layout
 
