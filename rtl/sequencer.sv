@@ -41,6 +41,7 @@ module sequencer #(
     localparam logic [PHASE_BITS-1:0] WAKE_OFF    = PHASE_BITS'(96);
     localparam logic [PHASE_BITS-1:0] PHASE_LAST  = PHASE_BITS'(ROW_CYCLES - 1);
 
+    localparam logic [ROWS-1:0]       ROW_ONE       = ROWS'(1);
     localparam logic [FRAME_BITS-1:0] FRAME_LAST    = FRAME_BITS'(FRAME_CYCLES - 1);
     localparam logic [FRAME_BITS-1:0] ACTIVE_CYCLES = FRAME_BITS'(ROWS * ROW_CYCLES);
 
@@ -104,12 +105,8 @@ module sequencer #(
             shr     <= active && (phase < SIGNAL_OFF || (phase >= RESET_ON && phase < RESET_OFF));
             hold    <= active && phase >= HOLD_ON && phase < WAKE_OFF;
             rst_end <= active && phase >= RST_END_ON && phase < SELECT_OFF;
-            sel     <= '0;
-            rst     <= '0;
-            if (active) begin
-                sel[row] <= phase < SELECT_OFF;
-                rst[row] <= phase >= RST_ON && phase < RST_OFF;
-            end
+            sel     <= active && phase < SELECT_OFF ? ROW_ONE << row : '0;
+            rst     <= active && phase >= RST_ON && phase < RST_OFF ? ROW_ONE << row : '0;
         end
     end
 
