@@ -3,7 +3,7 @@
 CELLS := pixel row_driver column_load column_bias dds
 CONFIG := signoff/tomlux.toml
 CORNER ?= tt
-BENCHES := transfer noise offset wake power loop frame readout
+BENCHES := transfer noise offset wake power loop frame readout model
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 

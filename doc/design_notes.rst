@@ -892,3 +892,42 @@ gain 30.2 uV/e- and INL 0.26 % at ss_cold (29.7 and 0.26 before), full scale
 2.18 mV on its 30 samples against 2.67 mV in the CI run of commit 4b5c018.
 The held VCN now lands closer to its master there, but which of the two
 changes moved the offset was not run apart.
+
+The model's loop gain from the static sweep missed at ff_hot
+-------------------------------------------------------------
+
+The first cut of the ``model`` bench took every CTIA parameter from block
+runs alone: Cfb and Cp by AC, V*, the open-loop gain, the knee and the floor
+by a DC sweep of the column line against PD. At ff_hot the model then read
+the linear part of the response a few millivolts away from the extracted
+column and missed ``model_agreement`` at 1.22 % of full scale. The cause is
+the column line's settling. At the signal sample (cycle 20) it is a few
+millivolts short of its final level, less so at high signal, and the static
+gain cannot show that. The bench now takes the loop gain at the signal
+sample from two short reads of the column (0.5 and 2.5 fC), with V* and the
+pedestal from the same reads while M4 is on, and the X charge from the dark
+read's OUT. The linear part of the response therefore agrees partly by
+construction, and the figure that the row judges rests mostly on the
+compressed top, which the DC sweep and the DDS runs set alone. With this the
+row reads 0.27, 0.26 and 0.86 % at tt, ss_cold and ff_hot (``signoff sim
+signoff/tomlux.toml model --corner tt,ss_cold,ff_hot``, model against the
+extracted column). The ff_hot figure is the closest to the limit, and comes
+from the top of the range, where the model's softplus knee reads up to 7.9 mV
+below the column at 6 fC.
+
+The same bench's operating point of a deselected pixel gives a leakage into
+PD, besides the photodiode, of 3.1 fA at tt, 2.0 fA at ss_cold and 142 fA at
+ff_hot, above the plan's 0.1 pA budget at ff_hot. No row misses because of it
+(the offset and full-scale rows hold at ff_hot), and the model carries it as
+``LEAKAGE_A``.
+
+SEL and RST glitched in simulation
+----------------------------------
+
+The sequencer cleared all of SEL and RST and then set the selected row's bit
+with two non-blocking assignments in the same block. The registers were
+right, but Icarus let each bit fall and rise again in zero time on every
+clock edge, so an ``@(posedge sel[r])`` in a testbench or a model fired every
+cycle. Each vector is now decoded in one assignment (a one shifted by the row
+number). The recorded vectors of the frame and readout benches did not
+change.

@@ -31,7 +31,9 @@ The pixel, the column load and the DDS stage are drawn in Magic
 (`layout/*.tcl`) and every bench of the column simulates their extraction;
 the row drivers and the column bias are schematics. The figures below come
 from `signoff run signoff/tomlux.toml` on the extraction, in the `.ci/run` of
-commit aa5ae4f in a clean clone. The worst corner is given. The sign-off's own
+commit aa5ae4f in a clean clone, and the model and sequencer rows from
+`signoff sim` runs of the `model`, `logic` and `flow` benches on the circuit
+of commit 74fd3fc. The worst corner is given. The sign-off's own
 table calls these figures "on the schematic", because the row drivers and the
 column bias are still schematics.
 
@@ -50,7 +52,12 @@ column bias are still schematics.
 | frame_signal | at least 281 mV | 666.9 mV | tt | met |
 | full_scale_signal | at least 562 mV | 757.5 mV | ss_cold | met |
 | read_noise_stretch | at most 45 (stretch) e- rms | 55.5 e- rms | ss_cold temp=70 | missed, stretch only |
-| model_agreement, sequencer rows | as locked | not measured | | not built yet, pending |
+| model_agreement | at most 1 % of full scale | 0.86 % | ff_hot, model against extraction | met |
+| sequencer_bench | 0 failures | 0 | RTL with the model | met |
+| sequencer_reset | 0 unknown outputs | 0 | RTL | met |
+| sequencer_routing | 0 violations | 0 | OpenROAD flow | met |
+| sequencer_setup_slack | at least 0 ns | 37.65 ns | slow corner, 5 % derate | met |
+| sequencer_hold_slack | at least 0 ns | 0.11 ns | fast corner, 5 % derate | met |
 
 The offset row reads 2.16, 2.18 and 2.20 mV at tt, ss_cold and ff_hot. Its
 bench starts from a power-down operating point that ngspice finds only by its
@@ -88,7 +95,9 @@ the corners and the mismatch and start-up runs are recorded outside CI, in
 
 You need the tools that the build calls: `xschem`, `ngspice` (with XSPICE),
 Magic and KLayout with the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog
-(`iverilog`, `vvp`), GNU make, Python 3 with numpy, scipy and pytest, and
+(`iverilog`, `vvp`), Yosys and OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME` (`/opt/orfs/flow` when unset), GNU make, Python 3 with numpy,
+scipy and pytest, and
 `signoff`, the sign-off command that this project is judged by. Only a run
 whose last line reads SIGNOFF PASS is signed off. While rows of the
 specification stand in `signoff/pending`, the column's run ends SIGNOFF OPEN.
@@ -99,9 +108,13 @@ make check     # the tests of the measurement scripts, then every sign-off confi
 ```
 
 `make BENCH CORNER=ss_cold` runs one bench of the column at one corner
-(`transfer`, `noise`, `offset`, `wake`, `power`, `loop`, `frame`, `readout`).
-`make crossings` and `make mismatch` run the records kept outside CI, and
-`make layout-pictures` redraws the PNGs of the drawn cells. `.ci/run` installs
+(`transfer`, `noise`, `offset`, `wake`, `power`, `loop`, `frame`, `readout`,
+`model`). `make sequencer-bench` runs the sequencer's testbench and reset
+test, and `make sequencer-flow` places and routes it. `make crossings`,
+`make mismatch` and `make model-records` run the records kept outside CI,
+`make datasheet-plots` redraws the datasheet's curves from a sign-off run
+(it needs matplotlib), and `make layout-pictures` redraws the PNGs of the
+drawn cells. `.ci/run` installs
 what the build needs and runs `make check`, which signs off the four
 configurations at once, the three cells' at the lowest priority. Its run in
 a clean clone of commit aa5ae4f (empty HOME, `CI=true`) took 18 min 38 s of
@@ -120,8 +133,10 @@ runs of 1 ms; it takes about 7 minutes alone.
 | `layout/` | one Magic Tcl script for each drawn cell, run by the Makefile into `build/layout/` |
 | `make/` | the targets of the runs recorded outside CI |
 | `rtl/` | `sequencer.sv` |
+| `model/` | the column's real-number model and the testbenches of its long records |
+| `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
 | `bench/` | one ngspice deck a bench, the shared column fixture and row controls, and the sequencer playback |
 | `scripts/` | the measurements that turn a bench's output into figures, and the datasheet plots |
-| `tests/` | tests of the measurement scripts |
+| `tests/` | tests of the measurement scripts, the sequencer's testbench and reset test (`tests/logic/`), the planted faults and test inputs (`tests/cases/`), and the runs recorded outside CI |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
 | `doc/` | datasheet, design review, design notes and plots |
