@@ -254,9 +254,7 @@ Performance
 -----------
 
 The figures below come from ``signoff run signoff/tomlux.toml`` in the
-``.ci/run`` of commit aa5ae4f in a clean clone, and the model and sequencer
-rows from ``signoff sim`` runs of the ``model``, ``logic`` and ``flow`` benches
-on the circuit of commit 74fd3fc. The analog rows simulate the
+``.ci/run`` of commit 2188b8a in a clean clone, which ended in SIGNOFF PASS. The analog rows simulate the
 extraction of the pixel, the column load and the DDS stage, with the row
 drivers and the column bias as schematics ("extracted" in the last column).
 The sign-off's own table calls these figures "on the schematic", because two

@@ -31,9 +31,7 @@ The pixel, the column load and the DDS stage are drawn in Magic
 (`layout/*.tcl`) and every bench of the column simulates their extraction;
 the row drivers and the column bias are schematics. The figures below come
 from `signoff run signoff/tomlux.toml` on the extraction, in the `.ci/run` of
-commit aa5ae4f in a clean clone, and the model and sequencer rows from
-`signoff sim` runs of the `model`, `logic` and `flow` benches on the circuit
-of commit 74fd3fc. The worst corner is given. The sign-off's own
+commit 2188b8a in a clean clone, which ended in SIGNOFF PASS. The worst corner is given. The sign-off's own
 table calls these figures "on the schematic", because the row drivers and the
 column bias are still schematics.
 
@@ -99,8 +97,10 @@ Magic and KLayout with the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog
 `$FLOW_HOME` (`/opt/orfs/flow` when unset), GNU make, Python 3 with numpy,
 scipy and pytest, and
 `signoff`, the sign-off command that this project is judged by. Only a run
-whose last line reads SIGNOFF PASS is signed off. While rows of the
-specification stand in `signoff/pending`, the column's run ends SIGNOFF OPEN.
+whose last line reads SIGNOFF PASS is signed off. A row of the specification
+that stood in `signoff/pending` would end the column's run in SIGNOFF OPEN.
+None does now. The one entry left there is the two-frame offset case that
+the sign-off does not run.
 
 ```
 make frame     # netlist the cells, draw the core, record the sequencer, read three frames at tt
@@ -117,10 +117,13 @@ test, and `make sequencer-flow` places and routes it. `make crossings`,
 drawn cells. `.ci/run` installs
 what the build needs and runs `make check`, which signs off the four
 configurations at once, the three cells' at the lowest priority. Its run in
-a clean clone of commit aa5ae4f (empty HOME, `CI=true`) took 18 min 38 s of
-wall time on 8 cores, within the 30 minutes that CI aims at; the column's
-sign-off set it (its rows 1007 s, the planted fault 104 s). Earlier runs took
-15 min 32 s to 18 min 16 s. The sign-off runs its rows in the
+a clean clone of commit 2188b8a (empty HOME, `CI=true`) took 23 min 4 s of
+wall time on 8 cores, within the 30 minutes that CI aims at. The column's
+sign-off set it: its rows took 1162 s and its three planted faults 212 s.
+Within the rows, the `model` bench takes about 6 minutes of one core at each
+corner, the sequencer's `flow` about 2 minutes on two cores and its `logic`
+bench about 10 s. The runs before the model and the sequencer's benches took
+15 min 32 s to 18 min 38 s. The sign-off runs its rows in the
 specification's order, so the `frame` bench starts after the offset row's 90
 runs of 1 ms; it takes about 7 minutes alone.
 
