@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import model_equations as equations
+from model import defparams
 from waveform import MeasurementError, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,8 +66,7 @@ def simulate(bench, parameters, vdda, folder):
     """Run a model bench with the sequencer RTL and return its read lines."""
     folder.mkdir(parents=True, exist_ok=True)
     top = bench.replace(".sv", "")
-    defparams = "".join(f"    defparam {top}.column.{name} = {value:.9e};\n" for name, value in sorted(parameters.items()))
-    (folder / "model_defparams.sv").write_text(f"module model_parameters;\n{defparams}endmodule\n")
+    (folder / "model_defparams.sv").write_text(defparams(parameters, f"{top}.column"))
     vvp = folder / f"{top}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-s", "model_parameters", f"-P{top}.VDDA_V={vdda}",
                                "-o", str(vvp), str(ROOT / "rtl/sequencer.sv"), str(ROOT / "model/tomlux_column.sv"),
