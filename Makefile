@@ -5,15 +5,32 @@ CONFIG := signoff/tomlux.toml
 CORNER ?= tt
 BENCHES := transfer noise offset wake power loop frame readout model
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# Python environment of the build. Its bin comes first on PATH, so the
+# sign-off's post and command benches run in it too. pip refuses to install
+# into a system Python marked as externally managed, as Debian's is.
+VENV := build/venv
+VENV_PACKAGES := 'numpy>=2' scipy pytest
+BASE_PYTHON ?= python3
 PYTHON ?= python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := build/layout/pixel.gds build/layout/column_load.gds build/layout/dds.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layouts layout-pictures rtl check test signoff clean $(BENCHES)
+.PHONY: all venv netlists layouts layout-pictures rtl check test signoff clean $(BENCHES)
 
-all: netlists layouts rtl
+all: venv netlists layouts rtl
+
+venv: $(VENV)/installed
+
+# Start from scratch in case an earlier install stopped part way
+$(VENV)/installed:
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check $(VENV_PACKAGES)
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -40,16 +57,17 @@ build/sequencer.vvp: rtl/sequencer.sv
 
 # Record the sequencer's row-0 controls for the benches that play them back:
 # three frames from reset for the frame bench, and row 0 read back to back (a
-# one-row frame) for the readout bench
-build/sequencer_frame.vec: rtl/sequencer.sv bench/sequencer_playback.sv
+# one-row frame) for the readout bench. The readout bench drops the landing
+# shares, so that its reads keep their times from reset.
+build/sequencer_frame.vec: rtl/sequencer.sv bench/sequencer_playback.sv Makefile
 	@mkdir -p $(@D)
-	iverilog -g2012 -o build/sequencer_frame.vvp $^
+	iverilog -g2012 -o build/sequencer_frame.vvp rtl/sequencer.sv bench/sequencer_playback.sv
 	vvp -n build/sequencer_frame.vvp +out=$@
 
 build/sequencer_readout.vec: rtl/sequencer.sv bench/sequencer_playback.sv Makefile
 	@mkdir -p $(@D)
 	iverilog -g2012 -Psequencer_playback.ROWS=1 -Psequencer_playback.FRAME_CYCLES=100 \
-	  -Psequencer_playback.STOP_NS=36000.0 -o build/sequencer_readout.vvp rtl/sequencer.sv bench/sequencer_playback.sv
+	  -Psequencer_playback.LAND_SHARES=0 -Psequencer_playback.STOP_NS=36000.0 -o build/sequencer_readout.vvp rtl/sequencer.sv bench/sequencer_playback.sv
 	vvp -n build/sequencer_readout.vvp +out=$@
 
 # Pictures of the drawn cells for the datasheet, made outside CI and committed
@@ -62,11 +80,14 @@ layout-pictures: $(LAYOUTS)
 # Runs recorded outside CI: the crossings and the mismatch runs
 -include make/*.mk
 
+# Python steps of those runs
+sequencer-flow model-linearity model-frame datasheet-plots: venv
+
 # Run one bench at one corner
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-test:
+test: venv
 	$(PYTHON) -m pytest -v tests
 
 # Sign off every configuration at once, each on its share of the cores, print

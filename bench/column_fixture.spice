@@ -1,6 +1,6 @@
 * Tomlux column test fixture
 *
-* Expects the drive nodes wake_drive settle_drive boost_drive tx_drive shs_drive shr_drive
+* Expects the drive nodes wake_drive settle_drive boost_drive share_drive tx_drive shs_drive shr_drive
 * hold_drive rst_end_drive sel_drive rst_drive bias_enable (0 to vddd) and photo
 * (volts read as pA of photodiode current on row 0, dark current included).
 
@@ -8,6 +8,7 @@
 rwake wake_drive wake 200
 rsettle settle_drive settle 200
 rboost boost_drive boost 200
+rshare share_drive share 200
 rtx tx_drive tx 200
 rshs shs_drive shs 200
 rshr shr_drive shr 200
@@ -22,7 +23,7 @@ bibias bias_supply ibias i={5u}*max(0, min(1, v(bias_enable)/{vddd}))
 rbias_shunt ibias 0 10meg
 
 * column under test, rows 1 to 31 held off
-xcol vdda vddd 0 ibias wake settle boost tx shs shr hold rst_end
+xcol vdda vddd 0 ibias wake settle boost share tx shs shr hold rst_end
 + sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rst0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16 pd17 pd18 pd19 pd20 pd21 pd22 pd23 pd24 pd25 pd26 pd27 pd28 pd29 pd30 pd31

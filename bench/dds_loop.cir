@@ -21,6 +21,8 @@ vsettle settle_drive 0 0
 rsettle settle_drive settle 200
 vboost boost_drive 0 0
 rboost boost_drive boost 200
+vshare share_drive 0 0
+rshare share_drive share 200
 
 * bias current from the chip's bias generator
 vbias_supply bias_supply 0 {vdd}
@@ -37,7 +39,7 @@ xcolumn col 0 sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1
 .param column_level=0.6 column_resistance=27k
 
 * bias and DDS under test, driving 500 fF
-xbias ibias wake tx settle boost hold vbp vcp vcn vbd vcd vbr vref vdda 0 column_bias
+xbias ibias wake tx settle boost hold share vbp vcp vcn vbd vcd vbr vref vdda 0 column_bias
 xdds col shs shr hold wake vbd vcd vref out vdda 0 dds
 xload_out out 0 sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 MF=1
 

@@ -10,14 +10,15 @@ Tomlux frame: from power-on, the settle row and three 1 ms frames, sequencer RTL
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
+* The settle row with its 256 landing shares ends 30.6 us after reset.
 * Frame 1 releases every pixel for the first time and is not valid. Frame 2
 * reads 1 ms of dark, and 3 pA of signal starts once row 0 of frame 2 has
 * released, so frame 3 reads it.
-vphoto photo 0 pwl(0 0.5 1.0096m 0.5 1.00961m 3.5)
+vphoto photo 0 pwl(0 0.5 1.0352m 0.5 1.03521m 3.5)
 
 .control
 save wake_drive out
-tran 100n 2.011m 0 1u
+tran 100n 2.0366m 0 1u
 meas tran t_dark when v(wake_drive)=0.9 rise=34
 meas tran t_light when v(wake_drive)=0.9 rise=66
 let t_dark_sample = t_dark + 4.5u

@@ -18,6 +18,7 @@ vhold hold_drive 0 0
 vrst rst_drive 0 0
 vsettle settle_drive 0 0
 vboost boost_drive 0 0
+vshare share_drive 0 0
 vrst_end rst_end_drive 0 0
 
 * reset line of row 0, forced over its driver for the ladder through the release

@@ -19,6 +19,7 @@ vhold hold_drive 0 0
 vrst rst_drive 0 0
 vsettle settle_drive 0 0
 vboost boost_drive 0 0
+vshare share_drive 0 0
 vrst_end rst_end_drive 0 0
 
 * photocurrent of row 0 with the AC stimulus, 1 pA a volt

@@ -14,6 +14,7 @@ vddd vddd 0 {vddd}
 rwake wake_drive wake 200
 rsettle settle_drive settle 200
 rboost boost_drive boost 200
+rshare share_drive share 200
 rtx tx_drive tx 200
 rshs shs_drive shs 200
 rshr shr_drive shr 200
@@ -24,14 +25,14 @@ vbias_supply bias_supply 0 {vdd}
 bibias bias_supply ibias i={5u}*max(0, min(1, v(bias_enable)/{vddd}))
 rbias_shunt ibias 0 10meg
 
-xbias ibias wake tx settle boost hold vbp vcp vcn vbd vcd vbr vref vdda 0 column_bias
+xbias ibias wake tx settle boost hold share vbp vcp vcn vbd vcd vbr vref vdda 0 column_bias
 xdds col shs shr hold wake vbd vcd vref out vdda 0 dds
 xload_out out 0 sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 MF=1
 cwire_out out 0 {20f*dds_wires}
 
 * Read j (j = 0 to 11) in row j+1: the column line sits (j-2)*step from the reset
 * level through the signal sample and falls to it at cycle 22, with 20 ns edges.
-.param row_start=6u row_period=5u step=0.15 reads=12
+.param row_start=6u row_period=5u land_shares=0 share_rows=1 step=0.15 reads=12
 vlevel level 0 pwl(0 1 {22*cycle} 1 {22*cycle+20n} 0 {97*cycle} 0 {97*cycle+20n} 1 {row_period} 1) td={row_start} r=0
 bcolumn column_source 0 v={reset_level} + v(level)*{step}*(max(0, min(floor((time-{row_start}+3*{cycle})/{row_period}), {reads-1})) - 2)
 rcolumn column_drive col 2k

@@ -1,6 +1,6 @@
 Tomlux noise: read-noise estimate from .noise and the release of RST
 
-.param row_start=6u row_period=5u
+.param row_start=6u row_period=5u land_shares=0 share_rows=1
 
 .include spice/tomlux_column.spice
 .include bench/column_fixture.spice

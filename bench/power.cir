@@ -1,6 +1,6 @@
 Tomlux power: one row, then power-down
 
-.param row_start=6u row_period=100u
+.param row_start=6u row_period=100u land_shares=0 share_rows=1
 
 .include spice/tomlux_column.spice
 .include bench/column_fixture.spice

@@ -5,17 +5,18 @@
 module sequencer_playback #(
     parameter int  ROWS         = 32,
     parameter int  FRAME_CYCLES = 20000,
-    parameter real STOP_NS      = 2012000.0
+    parameter int  LAND_SHARES  = 256,
+    parameter real STOP_NS      = 2038000.0
 );
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    logic wake, settle, boost, tx, shs, shr, hold, rst_end;
+    logic wake, settle, boost, share, tx, shs, shr, hold, rst_end;
     logic [ROWS-1:0] sel, rst;
     integer file;
 
-    sequencer #(.ROWS(ROWS), .FRAME_CYCLES(FRAME_CYCLES)) dut (
-        .clk, .rst_n, .wake, .settle, .boost, .tx, .shs, .shr, .hold, .rst_end, .sel, .rst
+    sequencer #(.ROWS(ROWS), .FRAME_CYCLES(FRAME_CYCLES), .LAND_SHARES(LAND_SHARES)) dut (
+        .clk, .rst_n, .wake, .settle, .boost, .share, .tx, .shs, .shr, .hold, .rst_end, .sel, .rst
     );
 
     // Run the 20 MHz clock, pulse reset low from 1 ns to 41 ns
@@ -30,14 +31,14 @@ module sequencer_playback #(
         string path;
         if (!$value$plusargs("out=%s", path)) path = "sequencer.vec";
         file = $fopen(path, "w");
-        $fdisplay(file, "* time wake settle boost tx shs shr hold rst_end sel0 rst0");
+        $fdisplay(file, "* time wake settle boost share tx shs shr hold rst_end sel0 rst0");
         #(STOP_NS);
         $fclose(file);
         $finish;
     end
 
-    logic [9:0] controls, written;
-    assign controls = {wake, settle, boost, tx, shs, shr, hold, rst_end, sel[0], rst[0]};
+    logic [10:0] controls, written;
+    assign controls = {wake, settle, boost, share, tx, shs, shr, hold, rst_end, sel[0], rst[0]};
 
     initial begin
         #2;
@@ -55,7 +56,7 @@ module sequencer_playback #(
 
     task automatic line(input real seconds);
         $fwrite(file, "%.12e", seconds);
-        for (int bit_index = 9; bit_index >= 0; bit_index--) $fwrite(file, " %s", state(controls[bit_index]));
+        for (int bit_index = 10; bit_index >= 0; bit_index--) $fwrite(file, " %s", state(controls[bit_index]));
         $fwrite(file, "\n");
     endtask
 

@@ -20,10 +20,18 @@ MISMATCH_ARGS_offset := --corner ff_hot --samples 2
 MISMATCH_ARGS_offset_dark2 := --corner ff_hot --samples 4
 MISMATCH_ARGS_offset_frame := --corner ff_hot --samples 12
 
+# The landing run plays the sequencer with a one-row frame, so that every row
+# shares as the last row of a frame does
+build/sequencer_landing.vec: rtl/sequencer.sv bench/sequencer_playback.sv make/mismatch.mk
+	@mkdir -p $(@D)
+	iverilog -g2012 -Psequencer_playback.ROWS=1 -Psequencer_playback.FRAME_CYCLES=100 \
+	  -Psequencer_playback.STOP_NS=72000.0 -o build/sequencer_landing.vvp rtl/sequencer.sv bench/sequencer_playback.sv
+	vvp -n build/sequencer_landing.vvp +out=$@
+
 .PHONY: mismatch
 
 # Run every bench once, two simulations at a time, and fail if any run failed
-mismatch: all
+mismatch: all build/sequencer_landing.vec
 	@mkdir -p build/mismatch
 	@status=0; \
 	$(foreach run,$(MISMATCH_RUNS),\

@@ -13,19 +13,19 @@ module frame_tb #(
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    logic wake, settle, boost, tx, shs, shr, hold, rst_end;
+    logic wake, settle, boost, share, tx, shs, shr, hold, rst_end;
     logic [31:0] sel, rst;
     real photo [0:31];
     real out;
     integer frame = 0;
 
     sequencer #(.ROWS(32), .FRAME_CYCLES(20000)) controls (
-        .clk, .rst_n, .wake, .settle, .boost, .tx, .shs, .shr, .hold, .rst_end, .sel, .rst
+        .clk, .rst_n, .wake, .settle, .boost, .share, .tx, .shs, .shr, .hold, .rst_end, .sel, .rst
     );
 
     tomlux_column column (
         .vdda(VDDA_V), .vddd(VDDA_V), .vss(0.0), .ibias(5.0e-6),
-        .wake, .settle, .boost, .tx, .shs, .shr, .hold, .rst_end,
+        .wake, .settle, .boost, .share, .tx, .shs, .shr, .hold, .rst_end,
         .sel_in(sel), .rst_in(rst), .pd(photo), .out
     );
 

@@ -17,18 +17,19 @@ module photo_response_tb #(
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
-    logic wake, settle, boost, tx, shs, shr, hold, rst_end;
+    logic wake, settle, boost, share, tx, shs, shr, hold, rst_end;
     logic [0:0] sel, rst;
     real photo [0:31];
     real out;
 
-    sequencer #(.ROWS(1), .FRAME_CYCLES(100)) controls (
-        .clk, .rst_n, .wake, .settle, .boost, .tx, .shs, .shr, .hold, .rst_end, .sel, .rst
+    // Drop the landing shares so that the reads keep the transistor deck's timing
+    sequencer #(.ROWS(1), .FRAME_CYCLES(100), .LAND_SHARES(0)) controls (
+        .clk, .rst_n, .wake, .settle, .boost, .share, .tx, .shs, .shr, .hold, .rst_end, .sel, .rst
     );
 
     tomlux_column column (
         .vdda(VDDA_V), .vddd(VDDA_V), .vss(0.0), .ibias(5.0e-6),
-        .wake, .settle, .boost, .tx, .shs, .shr, .hold, .rst_end,
+        .wake, .settle, .boost, .share, .tx, .shs, .shr, .hold, .rst_end,
         .sel_in({31'b0, sel}), .rst_in({31'b0, rst}),
         .pd(photo), .out
     );

@@ -32,7 +32,7 @@ module tomlux_column #(
 ) (
     input  real         vdda, vddd, vss,   // V
     input  real         ibias,             // A into IBIAS
-    input  logic        wake, settle, boost, tx, shs, shr, hold, rst_end,
+    input  logic        wake, settle, boost, share, tx, shs, shr, hold, rst_end,
     input  logic [31:0] sel_in, rst_in,
     input  real         pd [0:31],         // A: current each photodiode draws from its PD node (photo + dark); the photodiode's 150 fF is part of the island capacitance parameter
     output real         out                // V

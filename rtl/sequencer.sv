@@ -5,13 +5,15 @@
 module sequencer #(
     parameter int ROWS         = 32,
     parameter int ROW_CYCLES   = 100,
-    parameter int FRAME_CYCLES = 20000
+    parameter int FRAME_CYCLES = 20000,
+    parameter int LAND_SHARES  = 256
 ) (
     input  logic            clk,
     input  logic            rst_n,
     output logic            wake,
     output logic            settle,
     output logic            boost,
+    output logic            share,
     output logic            tx,
     output logic            shs,
     output logic            shr,
@@ -21,9 +23,26 @@ module sequencer #(
     output logic [ROWS-1:0] rst
 );
 
-    localparam int FRAME_BITS = $clog2(FRAME_CYCLES);
+    // Settle row in cycles from reset: the filters' bypass, then the landing
+    // shares, each a cycle of TX (sample) and a cycle of HOLD alone (share).
+    // After it the filters share once a frame, in the last row. SHARE ends
+    // four cycles before HOLD, so that every share, the last landing share
+    // included, opens while WAKE, HOLD and the guard are still.
+    localparam int LAND_START    = 80;
+    localparam int LAND_END      = LAND_START + 2 * LAND_SHARES;
+    localparam int SETTLE_CYCLES = LAND_END + 20;
+    localparam int COUNT_CYCLES  = FRAME_CYCLES > SETTLE_CYCLES ? FRAME_CYCLES : SETTLE_CYCLES;
+
+    localparam int FRAME_BITS = $clog2(COUNT_CYCLES);
     localparam int PHASE_BITS = $clog2(ROW_CYCLES);
     localparam int ROW_BITS   = ROWS > 1 ? $clog2(ROWS) : 1;
+
+    localparam logic [FRAME_BITS-1:0] BOOST_END       = FRAME_BITS'(40);
+    localparam logic [FRAME_BITS-1:0] BYPASS_END      = FRAME_BITS'(LAND_START);
+    localparam logic [FRAME_BITS-1:0] SHARES_END      = FRAME_BITS'(LAND_END);
+    localparam logic [FRAME_BITS-1:0] SETTLE_SHARE_END = FRAME_BITS'(LAND_END + 12);
+    localparam logic [FRAME_BITS-1:0] SETTLE_WAKE_END = FRAME_BITS'(LAND_END + 16);
+    localparam logic [FRAME_BITS-1:0] SETTLE_LAST     = FRAME_BITS'(SETTLE_CYCLES - 1);
 
     // Row phase, in clock cycles from WAKE rising
     localparam logic [PHASE_BITS-1:0] TX_ON       = PHASE_BITS'(2);
@@ -32,12 +51,11 @@ module sequencer #(
     localparam logic [PHASE_BITS-1:0] SIGNAL_OFF  = PHASE_BITS'(21);
     localparam logic [PHASE_BITS-1:0] RST_ON      = PHASE_BITS'(22);
     localparam logic [PHASE_BITS-1:0] RST_OFF     = PHASE_BITS'(26);
-    localparam logic [PHASE_BITS-1:0] BOOST_OFF   = PHASE_BITS'(40);
     localparam logic [PHASE_BITS-1:0] RST_END_ON  = PHASE_BITS'(58);
     localparam logic [PHASE_BITS-1:0] RESET_ON    = PHASE_BITS'(60);
-    localparam logic [PHASE_BITS-1:0] SETTLE_OFF  = PHASE_BITS'(80);
     localparam logic [PHASE_BITS-1:0] RESET_OFF   = PHASE_BITS'(84);
     localparam logic [PHASE_BITS-1:0] SELECT_OFF  = PHASE_BITS'(86);
+    localparam logic [PHASE_BITS-1:0] SHARE_OFF   = PHASE_BITS'(92);
     localparam logic [PHASE_BITS-1:0] WAKE_OFF    = PHASE_BITS'(96);
     localparam logic [PHASE_BITS-1:0] PHASE_LAST  = PHASE_BITS'(ROW_CYCLES - 1);
 
@@ -50,8 +68,11 @@ module sequencer #(
     logic [ROW_BITS-1:0]   row;
     logic                  settling;
     logic                  active;
+    logic                  landing;
+    logic                  land_sample;
 
-    // Run one settle row after reset, then count cycles in the frame and in the row
+    // Run the settle row after reset on the frame counter, then count cycles
+    // in the frame and in the row
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             settling    <= 1'b1;
@@ -59,11 +80,11 @@ module sequencer #(
             phase       <= '0;
             row         <= '0;
         end else if (settling) begin
-            if (phase == PHASE_LAST) begin
-                settling <= 1'b0;
-                phase    <= '0;
+            if (frame_cycle == SETTLE_LAST) begin
+                settling    <= 1'b0;
+                frame_cycle <= '0;
             end else begin
-                phase <= phase + 1'b1;
+                frame_cycle <= frame_cycle + 1'b1;
             end
         end else begin
             if (frame_cycle == FRAME_LAST) frame_cycle <= '0;
@@ -83,12 +104,17 @@ module sequencer #(
 
     assign active = !settling && frame_cycle < ACTIVE_CYCLES;
 
+    // Landing shares alternate TX and HOLD alone, starting with TX
+    assign landing = settling && frame_cycle >= BYPASS_END && frame_cycle < SHARES_END;
+    assign land_sample = landing && !frame_cycle[0];
+
     // Decode the row phase into registered controls
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             wake    <= 1'b0;
             settle  <= 1'b0;
             boost   <= 1'b0;
+            share   <= 1'b0;
             tx      <= 1'b0;
             shs     <= 1'b0;
             shr     <= 1'b0;
@@ -97,13 +123,16 @@ module sequencer #(
             sel     <= '0;
             rst     <= '0;
         end else begin
-            wake    <= (settling || active) && phase < WAKE_OFF;
-            settle  <= settling && phase < SETTLE_OFF;
-            boost   <= settling && phase < BOOST_OFF;
-            tx      <= active && phase >= TX_ON && phase < SELECT_OFF;
+            wake    <= settling ? frame_cycle < SETTLE_WAKE_END : active && phase < WAKE_OFF;
+            settle  <= settling && frame_cycle < BYPASS_END;
+            boost   <= settling && frame_cycle < BOOST_END;
+            tx      <= land_sample || (active && phase >= TX_ON && phase < SELECT_OFF);
             shs     <= active && phase < SHS_OFF;
             shr     <= active && (phase < SIGNAL_OFF || (phase >= RESET_ON && phase < RESET_OFF));
-            hold    <= active && phase >= HOLD_ON && phase < WAKE_OFF;
+            hold    <= settling ? frame_cycle >= BYPASS_END && frame_cycle < SETTLE_WAKE_END
+                                : active && phase >= HOLD_ON && phase < WAKE_OFF;
+            share   <= settling ? frame_cycle >= BYPASS_END && frame_cycle < SETTLE_SHARE_END
+                                : active && row == ROW_BITS'(ROWS - 1) && phase >= HOLD_ON && phase < SHARE_OFF;
             rst_end <= active && phase >= RST_END_ON && phase < SELECT_OFF;
             sel     <= active && phase < SELECT_OFF ? ROW_ONE << row : '0;
             rst     <= active && phase >= RST_ON && phase < RST_OFF ? ROW_ONE << row : '0;

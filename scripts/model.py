@@ -466,10 +466,11 @@ def block_parameters(folder, vdda, playback):
 
 
 def record_sequencer(folder):
-    """The sequencer's row-0 controls with a one-row frame, as a d_source file."""
+    """The sequencer's row-0 controls with a one-row frame and no landing shares, as a d_source file."""
     vvp = folder / "model_sequencer.vvp"
     vector = folder / "model_sequencer.vec"
     command(["iverilog", "-g2012", "-Psequencer_playback.ROWS=1", "-Psequencer_playback.FRAME_CYCLES=100",
+             "-Psequencer_playback.LAND_SHARES=0",
              f"-Psequencer_playback.STOP_NS={SEQUENCER_STOP_NS}", "-o", str(vvp),
              str(ROOT / "rtl/sequencer.sv"), str(ROOT / "bench/sequencer_playback.sv")], folder, "model_sequencer.log")
     command(["vvp", "-n", str(vvp), f"+out={vector}"], folder, "model_sequencer_run.log")

@@ -1,13 +1,13 @@
 * Tomlux column top
 
-.subckt tomlux_column VDDA VDDD VSS IBIAS WAKE SETTLE BOOST TX SHS SHR HOLD RST_END
+.subckt tomlux_column VDDA VDDD VSS IBIAS WAKE SETTLE BOOST SHARE TX SHS SHR HOLD RST_END
 + SEL_IN0 SEL_IN1 SEL_IN2 SEL_IN3 SEL_IN4 SEL_IN5 SEL_IN6 SEL_IN7 SEL_IN8 SEL_IN9 SEL_IN10 SEL_IN11 SEL_IN12 SEL_IN13 SEL_IN14 SEL_IN15 SEL_IN16 SEL_IN17 SEL_IN18 SEL_IN19 SEL_IN20 SEL_IN21 SEL_IN22 SEL_IN23 SEL_IN24 SEL_IN25 SEL_IN26 SEL_IN27 SEL_IN28 SEL_IN29 SEL_IN30 SEL_IN31
 + RST_IN0 RST_IN1 RST_IN2 RST_IN3 RST_IN4 RST_IN5 RST_IN6 RST_IN7 RST_IN8 RST_IN9 RST_IN10 RST_IN11 RST_IN12 RST_IN13 RST_IN14 RST_IN15 RST_IN16 RST_IN17 RST_IN18 RST_IN19 RST_IN20 RST_IN21 RST_IN22 RST_IN23 RST_IN24 RST_IN25 RST_IN26 RST_IN27 RST_IN28 RST_IN29 RST_IN30 RST_IN31
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 PD16 PD17 PD18 PD19 PD20 PD21 PD22 PD23 PD24 PD25 PD26 PD27 PD28 PD29 PD30 PD31
 + OUT
 
 * column bias, shared load and DDS
-xbias IBIAS WAKE TX SETTLE BOOST HOLD VBP VCP VCN VBD VCD VBR VREF VDDA VSS column_bias
+xbias IBIAS WAKE TX SETTLE BOOST HOLD SHARE VBP VCP VCN VBD VCD VBR VREF VDDA VSS column_bias
 xload COL TX WAKE VBP VCP VDDA VSS column_load
 xdds COL SHS SHR HOLD WAKE VBD VCD VREF OUT VDDA VSS dds
 

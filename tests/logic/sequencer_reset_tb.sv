@@ -5,27 +5,28 @@
 module sequencer_reset_tb;
 
     localparam int ROWS        = 32;
-    localparam int ROW_CYCLES  = 100;
-    localparam int RUN_CYCLES  = ROW_CYCLES + 2 * ROW_CYCLES + 10;
-    localparam int RESET_CYCLE = ROW_CYCLES + 3 * ROW_CYCLES + 43;
+    localparam int ROW_CYCLES    = 100;
+    localparam int SETTLE_CYCLES = 80 + 2 * 256 + 20;
+    localparam int RUN_CYCLES    = SETTLE_CYCLES + 2 * ROW_CYCLES + 10;
+    localparam int RESET_CYCLE   = SETTLE_CYCLES + 3 * ROW_CYCLES + 43;
 
     logic clk = 1'b0;
     logic rst_n;
-    logic wake, settle, boost, tx, shs, shr, hold, rst_end;
+    logic wake, settle, boost, share, tx, shs, shr, hold, rst_end;
     logic [ROWS-1:0] sel, rst;
     bit running = 1'b0;
     int unknown_outputs = 0;
     int checks = 0;
 
     sequencer dut (
-        .clk, .rst_n, .wake, .settle, .boost, .tx, .shs, .shr, .hold, .rst_end, .sel, .rst
+        .clk, .rst_n, .wake, .settle, .boost, .share, .tx, .shs, .shr, .hold, .rst_end, .sel, .rst
     );
 
     // Count output bits that are X or Z
     task automatic check(input string when);
-        logic [2*ROWS+7:0] outputs;
+        logic [2*ROWS+8:0] outputs;
         int unknown;
-        outputs = {wake, settle, boost, tx, shs, shr, hold, rst_end, sel, rst};
+        outputs = {wake, settle, boost, share, tx, shs, shr, hold, rst_end, sel, rst};
         unknown = 0;
         for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
             if ($isunknown(outputs[bit_index])) unknown++;

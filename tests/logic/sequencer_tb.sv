@@ -7,14 +7,21 @@ module sequencer_tb;
     localparam int  ROWS         = 32;
     localparam int  ROW_CYCLES   = 100;
     localparam int  FRAME_CYCLES = 20000;
+    localparam int  LAND_SHARES  = 256;
     localparam int  FRAMES       = 4;
     localparam real PERIOD_S     = 50e-9;
     localparam int  SHOWN        = 20;
 
+    // Settle row in cycles from reset: bypass, then TX and HOLD alone in turn
+    localparam int SETTLE_STOP       = 80;
+    localparam int BOOST_STOP        = 40;
+    localparam int LAND_STOP         = SETTLE_STOP + 2 * LAND_SHARES;
+    localparam int SETTLE_SHARE_STOP = LAND_STOP + 12;
+    localparam int SETTLE_WAKE_STOP  = LAND_STOP + 16;
+    localparam int SETTLE_CYCLES     = LAND_STOP + 20;
+
     // Row sequence in cycles from WAKE rising
     localparam int WAKE_STOP      = 96;
-    localparam int SETTLE_STOP    = 80;
-    localparam int BOOST_STOP     = 40;
     localparam int SELECT_STOP    = 86;
     localparam int TX_START       = 2;
     localparam int TX_STOP        = 86;
@@ -24,6 +31,7 @@ module sequencer_tb;
     localparam int RESET_STOP     = 84;
     localparam int HOLD_START     = 21;
     localparam int HOLD_STOP      = 96;
+    localparam int SHARE_STOP     = 92;
     localparam int RST_START      = 22;
     localparam int RST_STOP       = 26;
     localparam int RST_END_START  = 58;
@@ -44,23 +52,23 @@ module sequencer_tb;
     localparam real GAIN_TOLERANCE   = 0.05;
     localparam real OFFSET_TOLERANCE = 15e-3;
 
-    localparam int CYCLES = ROW_CYCLES + FRAMES * FRAME_CYCLES;
+    localparam int CYCLES = SETTLE_CYCLES + FRAMES * FRAME_CYCLES;
 
     logic clk = 1'b0;
     logic rst_n;
-    logic wake, settle, boost, tx, shs, shr, hold, rst_end;
+    logic wake, settle, boost, share, tx, shs, shr, hold, rst_end;
     logic [ROWS-1:0] sel, rst;
     real vdda = VDDA_V, vddd = VDDD_V, vss = 0.0, ibias = IBIAS_A;
     real pd [0:ROWS-1];
     real out;
 
     sequencer dut (
-        .clk, .rst_n, .wake, .settle, .boost, .tx, .shs, .shr, .hold, .rst_end, .sel, .rst
+        .clk, .rst_n, .wake, .settle, .boost, .share, .tx, .shs, .shr, .hold, .rst_end, .sel, .rst
     );
 
     tomlux_column column (
         .vdda, .vddd, .vss, .ibias,
-        .wake, .settle, .boost, .tx, .shs, .shr, .hold, .rst_end,
+        .wake, .settle, .boost, .share, .tx, .shs, .shr, .hold, .rst_end,
         .sel_in(sel), .rst_in(rst), .pd(pd), .out(out)
     );
 
@@ -88,22 +96,27 @@ module sequencer_tb;
     // Expected controls of one cycle
     function automatic int frame_row(input int count);
         int offset;
-        if (count < ROW_CYCLES) return -1;
-        offset = (count - ROW_CYCLES) % FRAME_CYCLES;
+        if (count < SETTLE_CYCLES) return -1;
+        offset = (count - SETTLE_CYCLES) % FRAME_CYCLES;
         return offset < ROWS * ROW_CYCLES ? offset / ROW_CYCLES : -1;
     endfunction
 
     function automatic int row_phase(input int count);
-        return count < ROW_CYCLES ? count : (count - ROW_CYCLES) % FRAME_CYCLES % ROW_CYCLES;
+        return count < SETTLE_CYCLES ? count : (count - SETTLE_CYCLES) % FRAME_CYCLES % ROW_CYCLES;
     endfunction
 
-    function automatic logic [7:0] expected_controls(input int count);
+    // Bits: share, wake, settle, boost, tx, shs, shr, hold, rst_end
+    function automatic logic [8:0] expected_controls(input int count);
         int phase;
         phase = row_phase(count);
-        if (count < ROW_CYCLES)
-            return {phase < WAKE_STOP, phase < SETTLE_STOP, phase < BOOST_STOP, 5'b0};
+        if (count < SETTLE_CYCLES)
+            return {count >= SETTLE_STOP && count < SETTLE_SHARE_STOP,
+                    count < SETTLE_WAKE_STOP, count < SETTLE_STOP, count < BOOST_STOP,
+                    count >= SETTLE_STOP && count < LAND_STOP && (count - SETTLE_STOP) % 2 == 0,
+                    2'b00, count >= SETTLE_STOP && count < SETTLE_WAKE_STOP, 1'b0};
         if (frame_row(count) < 0) return '0;
-        return {phase < WAKE_STOP, 2'b00,
+        return {frame_row(count) == ROWS - 1 && phase >= HOLD_START && phase < SHARE_STOP,
+                phase < WAKE_STOP, 2'b00,
                 phase >= TX_START && phase < TX_STOP,
                 phase < SHS_STOP,
                 phase < SIGNAL_STOP || (phase >= RESET_START && phase < RESET_STOP),
@@ -119,13 +132,14 @@ module sequencer_tb;
         return (phase >= start && phase < stop) ? ROWS'(1) << row : '0;
     endfunction
 
-    string names [8] = '{"rst_end", "hold", "shr", "shs", "tx", "boost", "settle", "wake"};
+    string names [9] = '{"rst_end", "hold", "shr", "shs", "tx", "boost", "settle", "wake", "share"};
 
-    logic [7:0] last_controls = '0;
+    logic [8:0] last_controls = '0;
     logic [ROWS-1:0] last_rst = '0;
     int window_row = -1;
     int shr_rises, released_at, rst_end_at, second_at, settle_fell_at;
     int wake_rises_in_frame = 0;
+    int land_shares = 0;
     bit settled = 1'b0;
 
     function automatic int row_of(input logic [ROWS-1:0] lines);
@@ -135,13 +149,13 @@ module sequencer_tb;
 
     // Compare every control with its expected cycle
     task automatic compare_cycle();
-        logic [7:0] expected, seen;
+        logic [8:0] expected, seen;
         logic [ROWS-1:0] sel_expected, rst_expected;
         expected = expected_controls(cycle);
-        seen = {wake, settle, boost, tx, shs, shr, hold, rst_end};
+        seen = {share, wake, settle, boost, tx, shs, shr, hold, rst_end};
         sel_expected = expected_row_line(cycle, 0, SELECT_STOP);
         rst_expected = expected_row_line(cycle, RST_START, RST_STOP);
-        for (int bit_index = 0; bit_index < 8; bit_index++)
+        for (int bit_index = 0; bit_index < 9; bit_index++)
             if (seen[bit_index] !== expected[bit_index])
                 fail($sformatf("%s is %b, expected %b", names[bit_index], seen[bit_index], expected[bit_index]));
         if (sel !== sel_expected) fail($sformatf("sel is %h, expected %h", sel, sel_expected));
@@ -151,7 +165,7 @@ module sequencer_tb;
     // Check the rules of the row sequence on the outputs alone
     task automatic check_rules();
         // Count the rows of each frame and keep WAKE low after its last row
-        if (cycle > ROW_CYCLES && (cycle - ROW_CYCLES) % FRAME_CYCLES == 0) begin
+        if (cycle > SETTLE_CYCLES && (cycle - SETTLE_CYCLES) % FRAME_CYCLES == 0) begin
             if (wake_rises_in_frame != ROWS)
                 fail($sformatf("%0d rows woken in a frame, expected %0d", wake_rises_in_frame, ROWS));
             wake_rises_in_frame = 0;
@@ -163,6 +177,12 @@ module sequencer_tb;
         if (sel != '0 && !wake) fail("a row is selected while WAKE is low");
         if (settle && !wake) fail("SETTLE is high while WAKE is low");
         if (settle && (settled || sel != '0)) fail("SETTLE is high outside the settle row");
+        if (settle && (tx || hold)) fail("TX or HOLD is high while SETTLE bypasses the filters");
+        if (share && !hold) fail("SHARE is high while HOLD is low");
+
+        // Count the landing shares: each TX pulse of the settle row ends into HOLD
+        if (!settled && tx && !last_controls[4]) land_shares++;
+        if (!settled && !tx && last_controls[4] && !hold) fail("a landing sample ends without its share");
 
         // Open a row window on WAKE rising
         if (wake && !last_controls[7]) begin
@@ -201,6 +221,8 @@ module sequencer_tb;
             if (!settled) begin
                 if (settle_fell_at < 0) fail("SETTLE does not fall before WAKE in the settle row");
                 if (window_row >= 0) fail("a row is selected in the settle row");
+                if (land_shares != LAND_SHARES)
+                    fail($sformatf("%0d landing shares in the settle row, expected %0d", land_shares, LAND_SHARES));
                 settled = 1'b1;
             end else begin
                 if (window_row < 0) fail("a row window has no row selected");
@@ -242,10 +264,10 @@ module sequencer_tb;
     // Pulse the photo-current in the dark part of each frame
     task automatic drive_light();
         int offset;
-        if (cycle < ROW_CYCLES) return;
-        offset = (cycle - ROW_CYCLES) % FRAME_CYCLES;
-        if (offset == PULSE_START) drive_pd((cycle - ROW_CYCLES) / FRAME_CYCLES, 1'b1);
-        if (offset == PULSE_STOP) drive_pd((cycle - ROW_CYCLES) / FRAME_CYCLES, 1'b0);
+        if (cycle < SETTLE_CYCLES) return;
+        offset = (cycle - SETTLE_CYCLES) % FRAME_CYCLES;
+        if (offset == PULSE_START) drive_pd((cycle - SETTLE_CYCLES) / FRAME_CYCLES, 1'b1);
+        if (offset == PULSE_STOP) drive_pd((cycle - SETTLE_CYCLES) / FRAME_CYCLES, 1'b0);
     endtask
 
     // Take each row's charge from its release to its signal sample, and OUT while held
@@ -267,7 +289,7 @@ module sequencer_tb;
         if (wake && !last_controls[7]) begin
             sampled = 1'b0;
             held = 1'b0;
-            read_frame = (cycle - ROW_CYCLES) / FRAME_CYCLES;
+            read_frame = (cycle - SETTLE_CYCLES) / FRAME_CYCLES;
         end
         if (!shr && last_controls[2] && row >= 0) begin
             if (!sampled && released[row]) begin
@@ -314,7 +336,7 @@ module sequencer_tb;
         check_rules();
         drive_light();
         follow_read();
-        last_controls = {wake, settle, boost, tx, shs, shr, hold, rst_end};
+        last_controls = {share, wake, settle, boost, tx, shs, shr, hold, rst_end};
         last_rst = rst;
     end
 

@@ -4,6 +4,7 @@
 rwake wake_drive wake 200
 rsettle settle_drive settle 200
 rboost boost_drive boost 200
+rshare share_drive share 200
 rtx tx_drive tx 200
 rshs shs_drive shs 200
 rshr shr_drive shr 200
@@ -16,7 +17,7 @@ bibias bias_supply ibias i={5u}*max(0, min(1, v(bias_enable)/{vddd}))
 rbias_shunt ibias 0 10meg
 
 * place the column
-xcol vdda vddd 0 ibias wake settle boost tx shs shr hold rst_end
+xcol vdda vddd 0 ibias wake settle boost share tx shs shr hold rst_end
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15 rst16 rst17 rst18 rst19 rst20 rst21 rst22 rst23 rst24 rst25 rst26 rst27 rst28 rst29 rst30 rst31
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16 pd17 pd18 pd19 pd20 pd21 pd22 pd23 pd24 pd25 pd26 pd27 pd28 pd29 pd30 pd31

@@ -1,6 +1,6 @@
 Tomlux held bias nodes in power-down
 
-.param row_start=6u row_period=3000u
+.param row_start=6u row_period=3000u land_shares=0 share_rows=1
 
 .include spice/tomlux_column.spice
 .include bench/column_fixture.spice

@@ -1,6 +1,6 @@
 Tomlux offset with doubled dark current on row 0
 
-.param row_start=6u row_period=1000u
+.param row_start=6u row_period=1000u land_shares=0 share_rows=1
 
 .include spice/tomlux_column.spice
 .include bench/column_fixture.spice

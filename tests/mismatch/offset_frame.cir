@@ -1,6 +1,11 @@
 Tomlux offset with every row read for two frames before row 0
 
-.param row_start=6u row_period=31.25u frame_period=1000u
+.param row_start=31.6u row_period=31.25u frame_period=1000u
+
+* The settle row runs the sequencer's 256 landing shares, so the rows start
+* 25.6 us later than in the offset bench. The filters share in the last row
+* of each 32-row frame, as the sequencer has them.
+.param land_shares=256 share_rows=32
 
 .include spice/tomlux_column.spice
 .include tests/mismatch/frame_fixture.spice
@@ -30,26 +35,26 @@ save out xcol.col xcol.vbp xcol.vcn
 * As in the offset bench: the stepping fails at reltol 1e-4, so go to the
 * transient operating point at once.
 optran 1 0 0 100n 10u 0
-tran 100n 2010.8u
+tran 100n 2036.4u
 
 * Take row 0 in frame 3 as the figure, since the other rows' first reads after
 * power-up start from islands that were never reset.
-meas tran out_held find v(out) at=2010.5u
+meas tran out_held find v(out) at=2036.1u
 let dds_offset_mv = 1000*out_held
 echo "dds_offset_mv = $&dds_offset_mv"
 
 * show row 0 one frame earlier
-meas tran out_frame2 find v(out) at=1010.5u
+meas tran out_frame2 find v(out) at=1036.1u
 let out_frame2_mv = 1000*out_frame2
 echo "out_frame2_mv = $&out_frame2_mv"
 
 * sample COL and the held biases at row 0's signal and reset samples
-meas tran col_signal find v(xcol.col) at=2006.99u
-meas tran col_reset find v(xcol.col) at=2010.19u
-meas tran vbp_reset find v(xcol.vbp) at=2010.19u
-meas tran vcn_reset find v(xcol.vcn) at=2010.19u
-meas tran vbp_frame2 find v(xcol.vbp) at=1010.19u
-meas tran vcn_frame2 find v(xcol.vcn) at=1010.19u
+meas tran col_signal find v(xcol.col) at=2032.59u
+meas tran col_reset find v(xcol.col) at=2035.79u
+meas tran vbp_reset find v(xcol.vbp) at=2035.79u
+meas tran vcn_reset find v(xcol.vcn) at=2035.79u
+meas tran vbp_frame2 find v(xcol.vbp) at=1035.79u
+meas tran vcn_frame2 find v(xcol.vcn) at=1035.79u
 let col_signal_mv = 1000*col_signal
 let col_reset_mv = 1000*col_reset
 let vbp_reset_mv = 1000*vbp_reset

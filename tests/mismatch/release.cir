@@ -1,6 +1,6 @@
 Tomlux column line through the reset and its release
 
-.param row_start=6u row_period=10u
+.param row_start=6u row_period=10u land_shares=0 share_rows=1
 
 .include spice/tomlux_column.spice
 .include bench/column_fixture.spice

@@ -94,8 +94,8 @@ the corners and the mismatch and start-up runs are recorded outside CI, in
 You need the tools that the build calls: `xschem`, `ngspice` (with XSPICE),
 Magic and KLayout with the SKY130 PDK under `$PDK_ROOT`, Icarus Verilog
 (`iverilog`, `vvp`), Yosys and OpenROAD with OpenROAD-flow-scripts under
-`$FLOW_HOME` (`/opt/orfs/flow` when unset), GNU make, Python 3 with numpy,
-scipy and pytest, and
+`$FLOW_HOME` (`/opt/orfs/flow` when unset), GNU make, Python 3 with its
+`venv` module (`python3-venv` on Debian), and
 `signoff`, the sign-off command that this project is judged by. Only a run
 whose last line reads SIGNOFF PASS is signed off. A row of the specification
 that stood in `signoff/pending` would end the column's run in SIGNOFF OPEN.
@@ -107,14 +107,21 @@ make frame     # netlist the cells, draw the core, record the sequencer, read th
 make check     # the tests of the measurement scripts, then every sign-off configuration
 ```
 
+The build makes its own virtual environment in `build/venv` and installs
+numpy, scipy and pytest into it from PyPI, because pip refuses to install into
+a system Python marked as externally managed, as Debian's is. The Makefile
+puts `build/venv/bin` first on the PATH of everything it starts, so the
+sign-off's measurement scripts run in it too. If you call `signoff` yourself,
+run `make venv` and put `build/venv/bin` first on your PATH.
+
 `make BENCH CORNER=ss_cold` runs one bench of the column at one corner
 (`transfer`, `noise`, `offset`, `wake`, `power`, `loop`, `frame`, `readout`,
 `model`). `make sequencer-bench` runs the sequencer's testbench and reset
 test, and `make sequencer-flow` places and routes it. `make crossings`,
 `make mismatch` and `make model-records` run the records kept outside CI,
 `make datasheet-plots` redraws the datasheet's curves from a sign-off run
-(it needs matplotlib), and `make layout-pictures` redraws the PNGs of the
-drawn cells. `.ci/run` installs
+(it needs matplotlib, which `build/venv/bin/python3 -m pip install matplotlib`
+adds), and `make layout-pictures` redraws the PNGs of the drawn cells. `.ci/run` installs
 what the build needs and runs `make check`, which signs off the four
 configurations at once, the three cells' at the lowest priority. Its run in
 a clean clone of commit 2188b8a (empty HOME, `CI=true`) took 23 min 4 s of
