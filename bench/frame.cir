@@ -10,7 +10,7 @@ Tomlux frame: from power-on, the settle row and three 1 ms frames, sequencer RTL
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* The settle row with its 256 landing shares ends 30.6 us after reset.
+* The settle row with its 128 landing shares ends 30.6 us after reset.
 * Frame 1 releases every pixel for the first time and is not valid. Frame 2
 * reads 1 ms of dark, and 3 pA of signal starts once row 0 of frame 2 has
 * released, so frame 3 reads it.

@@ -5,7 +5,7 @@
 module sequencer_playback #(
     parameter int  ROWS         = 32,
     parameter int  FRAME_CYCLES = 20000,
-    parameter int  LAND_SHARES  = 256,
+    parameter int  LAND_SHARES  = 128,
     parameter real STOP_NS      = 2038000.0
 );
 

@@ -6,7 +6,7 @@ module sequencer #(
     parameter int ROWS         = 32,
     parameter int ROW_CYCLES   = 100,
     parameter int FRAME_CYCLES = 20000,
-    parameter int LAND_SHARES  = 256
+    parameter int LAND_SHARES  = 128
 ) (
     input  logic            clk,
     input  logic            rst_n,
@@ -24,12 +24,12 @@ module sequencer #(
 );
 
     // Settle row in cycles from reset: the filters' bypass, then the landing
-    // shares, each a cycle of TX (sample) and a cycle of HOLD alone (share).
-    // After it the filters share once a frame, in the last row. SHARE ends
-    // four cycles before HOLD, so that every share, the last landing share
-    // included, opens while WAKE, HOLD and the guard are still.
+    // shares of four cycles each: TX (sample), a cycle for the column line
+    // to settle, and two of SHARE. After it the filters share once a frame,
+    // in the last row, one cycle after TX falls. SHARE opens and closes every
+    // share while WAKE, HOLD and the guard stay still.
     localparam int LAND_START    = 80;
-    localparam int LAND_END      = LAND_START + 2 * LAND_SHARES;
+    localparam int LAND_END      = LAND_START + 4 * LAND_SHARES;
     localparam int SETTLE_CYCLES = LAND_END + 20;
     localparam int COUNT_CYCLES  = FRAME_CYCLES > SETTLE_CYCLES ? FRAME_CYCLES : SETTLE_CYCLES;
 
@@ -40,7 +40,6 @@ module sequencer #(
     localparam logic [FRAME_BITS-1:0] BOOST_END       = FRAME_BITS'(40);
     localparam logic [FRAME_BITS-1:0] BYPASS_END      = FRAME_BITS'(LAND_START);
     localparam logic [FRAME_BITS-1:0] SHARES_END      = FRAME_BITS'(LAND_END);
-    localparam logic [FRAME_BITS-1:0] SETTLE_SHARE_END = FRAME_BITS'(LAND_END + 12);
     localparam logic [FRAME_BITS-1:0] SETTLE_WAKE_END = FRAME_BITS'(LAND_END + 16);
     localparam logic [FRAME_BITS-1:0] SETTLE_LAST     = FRAME_BITS'(SETTLE_CYCLES - 1);
 
@@ -55,7 +54,8 @@ module sequencer #(
     localparam logic [PHASE_BITS-1:0] RESET_ON    = PHASE_BITS'(60);
     localparam logic [PHASE_BITS-1:0] RESET_OFF   = PHASE_BITS'(84);
     localparam logic [PHASE_BITS-1:0] SELECT_OFF  = PHASE_BITS'(86);
-    localparam logic [PHASE_BITS-1:0] SHARE_OFF   = PHASE_BITS'(92);
+    localparam logic [PHASE_BITS-1:0] SHARE_ON    = PHASE_BITS'(87);
+    localparam logic [PHASE_BITS-1:0] SHARE_OFF   = PHASE_BITS'(91);
     localparam logic [PHASE_BITS-1:0] WAKE_OFF    = PHASE_BITS'(96);
     localparam logic [PHASE_BITS-1:0] PHASE_LAST  = PHASE_BITS'(ROW_CYCLES - 1);
 
@@ -70,6 +70,7 @@ module sequencer #(
     logic                  active;
     logic                  landing;
     logic                  land_sample;
+    logic                  land_share;
 
     // Run the settle row after reset on the frame counter, then count cycles
     // in the frame and in the row
@@ -104,9 +105,10 @@ module sequencer #(
 
     assign active = !settling && frame_cycle < ACTIVE_CYCLES;
 
-    // Landing shares alternate TX and HOLD alone, starting with TX
+    // Landing shares: TX in the first cycle of four, SHARE in the last two
     assign landing = settling && frame_cycle >= BYPASS_END && frame_cycle < SHARES_END;
-    assign land_sample = landing && !frame_cycle[0];
+    assign land_sample = landing && frame_cycle[1:0] == 2'd0;
+    assign land_share = landing && frame_cycle[1];
 
     // Decode the row phase into registered controls
     always_ff @(posedge clk or negedge rst_n) begin
@@ -131,8 +133,7 @@ module sequencer #(
             shr     <= active && (phase < SIGNAL_OFF || (phase >= RESET_ON && phase < RESET_OFF));
             hold    <= settling ? frame_cycle >= BYPASS_END && frame_cycle < SETTLE_WAKE_END
                                 : active && phase >= HOLD_ON && phase < WAKE_OFF;
-            share   <= settling ? frame_cycle >= BYPASS_END && frame_cycle < SETTLE_SHARE_END
-                                : active && row == ROW_BITS'(ROWS - 1) && phase >= HOLD_ON && phase < SHARE_OFF;
+            share   <= land_share || (active && row == ROW_BITS'(ROWS - 1) && phase >= SHARE_ON && phase < SHARE_OFF);
             rst_end <= active && phase >= RST_END_ON && phase < SELECT_OFF;
             sel     <= active && phase < SELECT_OFF ? ROW_ONE << row : '0;
             rst     <= active && phase >= RST_ON && phase < RST_OFF ? ROW_ONE << row : '0;

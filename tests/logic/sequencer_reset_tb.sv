@@ -6,7 +6,7 @@ module sequencer_reset_tb;
 
     localparam int ROWS        = 32;
     localparam int ROW_CYCLES    = 100;
-    localparam int SETTLE_CYCLES = 80 + 2 * 256 + 20;
+    localparam int SETTLE_CYCLES = 80 + 4 * 128 + 20;
     localparam int RUN_CYCLES    = SETTLE_CYCLES + 2 * ROW_CYCLES + 10;
     localparam int RESET_CYCLE   = SETTLE_CYCLES + 3 * ROW_CYCLES + 43;
 

@@ -7,16 +7,16 @@ module sequencer_tb;
     localparam int  ROWS         = 32;
     localparam int  ROW_CYCLES   = 100;
     localparam int  FRAME_CYCLES = 20000;
-    localparam int  LAND_SHARES  = 256;
+    localparam int  LAND_SHARES  = 128;
     localparam int  FRAMES       = 4;
     localparam real PERIOD_S     = 50e-9;
     localparam int  SHOWN        = 20;
 
-    // Settle row in cycles from reset: bypass, then TX and HOLD alone in turn
+    // Settle row in cycles from reset: bypass, then shares of four cycles,
+    // TX in the first and SHARE in the last two
     localparam int SETTLE_STOP       = 80;
     localparam int BOOST_STOP        = 40;
-    localparam int LAND_STOP         = SETTLE_STOP + 2 * LAND_SHARES;
-    localparam int SETTLE_SHARE_STOP = LAND_STOP + 12;
+    localparam int LAND_STOP         = SETTLE_STOP + 4 * LAND_SHARES;
     localparam int SETTLE_WAKE_STOP  = LAND_STOP + 16;
     localparam int SETTLE_CYCLES     = LAND_STOP + 20;
 
@@ -31,7 +31,8 @@ module sequencer_tb;
     localparam int RESET_STOP     = 84;
     localparam int HOLD_START     = 21;
     localparam int HOLD_STOP      = 96;
-    localparam int SHARE_STOP     = 92;
+    localparam int SHARE_START    = 87;
+    localparam int SHARE_STOP     = 91;
     localparam int RST_START      = 22;
     localparam int RST_STOP       = 26;
     localparam int RST_END_START  = 58;
@@ -110,12 +111,12 @@ module sequencer_tb;
         int phase;
         phase = row_phase(count);
         if (count < SETTLE_CYCLES)
-            return {count >= SETTLE_STOP && count < SETTLE_SHARE_STOP,
+            return {count >= SETTLE_STOP && count < LAND_STOP && (count - SETTLE_STOP) % 4 >= 2,
                     count < SETTLE_WAKE_STOP, count < SETTLE_STOP, count < BOOST_STOP,
-                    count >= SETTLE_STOP && count < LAND_STOP && (count - SETTLE_STOP) % 2 == 0,
+                    count >= SETTLE_STOP && count < LAND_STOP && (count - SETTLE_STOP) % 4 == 0,
                     2'b00, count >= SETTLE_STOP && count < SETTLE_WAKE_STOP, 1'b0};
         if (frame_row(count) < 0) return '0;
-        return {frame_row(count) == ROWS - 1 && phase >= HOLD_START && phase < SHARE_STOP,
+        return {frame_row(count) == ROWS - 1 && phase >= SHARE_START && phase < SHARE_STOP,
                 phase < WAKE_STOP, 2'b00,
                 phase >= TX_START && phase < TX_STOP,
                 phase < SHS_STOP,
@@ -180,9 +181,9 @@ module sequencer_tb;
         if (settle && (tx || hold)) fail("TX or HOLD is high while SETTLE bypasses the filters");
         if (share && !hold) fail("SHARE is high while HOLD is low");
 
-        // Count the landing shares: each TX pulse of the settle row ends into HOLD
-        if (!settled && tx && !last_controls[4]) land_shares++;
-        if (!settled && !tx && last_controls[4] && !hold) fail("a landing sample ends without its share");
+        // Count the landing shares of the settle row, each after its sample
+        if (!settled && share && !last_controls[8]) land_shares++;
+        if (share && tx) fail("SHARE and TX are high together");
 
         // Open a row window on WAKE rising
         if (wake && !last_controls[7]) begin

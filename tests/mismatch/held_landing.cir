@@ -1,7 +1,7 @@
 Tomlux held bias landing: each held node after the settle row against its share level
 
 * The sequencer RTL with a one-row frame drives the column bias from reset:
-* the bypass, the 256 landing shares, and then eight rows, each of which
+* the bypass, the 128 landing shares, and then eight rows, each of which
 * shares as the last row of a frame does.
 .model playback d_source input_file="$ROOT/build/sequencer_landing.vec"
 .include bench/sequencer_controls.spice
@@ -37,10 +37,10 @@ meas tran vcn_master find v(xbias.vcn_m) at=70u
 * Each share moves a held node by the fraction a = Cs/(Cs + Ch) of its gap to
 * the share level, so after n shares the gap has shrunk by (1 - a)^n. The
 * fractions come from the MIMs at typical (295 fF on 10.12 pF for VBP, 249 fF
-* on 5.06 pF for VCN, whose node also carries about 0.57 pF of cascode gates
-* and line); the capacitor corners move them by 6 % or less.
+* on 5.06 pF for VCN, whose node also carries 0.26 pF of cascode gates); the
+* capacitor corners move them by 6 % or less.
 let vbp_fraction = 295.2/(295.2 + 10120)
-let vcn_fraction = 248.6/(248.6 + 5060 + 570)
+let vcn_fraction = 248.6/(248.6 + 5060 + 258)
 let shares = 8
 let vbp_gap_mv = 1000*(vbp_row8 - vbp_landed)/(1 - (1 - vbp_fraction)^shares)
 let vcn_gap_mv = 1000*(vcn_row8 - vcn_landed)/(1 - (1 - vcn_fraction)^shares)

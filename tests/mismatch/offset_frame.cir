@@ -2,10 +2,10 @@ Tomlux offset with every row read for two frames before row 0
 
 .param row_start=31.6u row_period=31.25u frame_period=1000u
 
-* The settle row runs the sequencer's 256 landing shares, so the rows start
+* The settle row runs the sequencer's 128 landing shares, so the rows start
 * 25.6 us later than in the offset bench. The filters share in the last row
 * of each 32-row frame, as the sequencer has them.
-.param land_shares=256 share_rows=32
+.param land_shares=128 share_rows=32
 
 .include spice/tomlux_column.spice
 .include tests/mismatch/frame_fixture.spice
