@@ -12,19 +12,21 @@ vddd vddd 0 {vddd}
 vphoto photo 0 dc 0.5 ac 1
 
 * Tie the island to the column line at DC only, so the readout state has an
-* operating point: 1e15 H is open down to 1 Hz. Its resistor keeps the path
-* out of the transient and is shorted for the small-signal runs.
-lcolumn xcol.col column_tie 1e15
+* operating point. Its resistor keeps the path out of the transient and is
+* shorted for the small-signal runs, where the tie is 1e15 H, open down to
+* 1 Hz. Through the transient the tie is 1 H, because a 1e15 H branch scales
+* the matrix so badly there that the first step can fail.
+lcolumn xcol.col column_tie 1
 rcolumn column_tie pd0 1e15 noisy=0
 
 * The held bias nodes float on leakage between their shares. Tie each to its
 * master the same way, so the operating point is the one that the settle row
 * and the shares set. For its transfer to the column line, a held node's tie
 * is shorted and the source in it drives the node at AC.
-lvbp_tie xcol.vbp vbp_tie 1e15
+lvbp_tie xcol.vbp vbp_tie 1
 rvbp_tie vbp_tie vbp_probe 1e15 noisy=0
 vvbp_probe vbp_probe xcol.xbias.vbp_m dc 0 ac 0
-lvcn_tie xcol.vcn vcn_tie 1e15
+lvcn_tie xcol.vcn vcn_tie 1
 rvcn_tie vcn_tie vcn_probe 1e15 noisy=0
 vvcn_probe vcn_probe xcol.xbias.vcn_m dc 0 ac 0
 
@@ -55,6 +57,10 @@ alter @vhold[pwl] = [ 0 0 1 0 ]
 alter @vrst[pwl] = [ 0 0 1 0 ]
 alter @vrst_end[pwl] = [ 0 0 1 0 ]
 
+* ties open above 1 Hz, resistors shorted
+alter lcolumn = 1e15
+alter lvbp_tie = 1e15
+alter lvcn_tie = 1e15
 alter rreset_force = 1
 alter rcolumn = 1
 alter rvbp_tie = 1
@@ -78,6 +84,16 @@ ac dec 5 1k 10k
 wrdata held_vcn.txt v(xcol.col)
 alter vvcn_probe ac = 0
 alter lvcn_tie = 1e15
+
+* each supply to the column line, island and held nodes on their ties
+alter vddd ac = 1
+ac dec 5 1k 10k
+wrdata supply_vddd.txt v(xcol.col)
+alter vddd ac = 0
+alter vdda ac = 1
+ac dec 5 1k 10k
+wrdata supply_vdda.txt v(xcol.col)
+alter vdda ac = 0
 alter vphoto ac = 1
 
 * release state: S1 and AZ open, so only the column's own capacitance is left

@@ -9,20 +9,26 @@ k = 1 + tau_loop / tau_freeze, tau_loop taken with S1 open as it is during the
 release, and tau_freeze the value of R(M4) Cfb at which it grows faster than
 1 ns per ns. The hold term is kT/C of the three switch openings on the 1 pF
 hold capacitors. The filter term is the switched-capacitor filters' own kT/C:
-each share moves a held node by kT Cs / Ch^2 in variance, 32 shares fall
+each share moves a held node by kT Cs / Ch^2 in variance, one share falls
 between a release and the next transfer, and the held node reaches the column
 line through the gain that the bench measures at 1 kHz. Every term is referred
 to the photodiode through the feedback capacitance fitted from the bench's own
 AC run.
+
+Beside the estimate the script prints the freeze of the reset noise in time,
+from RST starting to fall, and the column line's response to each supply at
+1 kHz in the readout state, referred to the photodiode in electrons per mV.
+The bench writes those responses next to the noise spectra.
 """
 
+import os
 import re
 import sys
 
 import numpy as np
 
 from loop import loop_from_integrator, phase_margin, read_ac
-from waveform import MeasurementError, read_table, report, run
+from waveform import MeasurementError, crossing, read_table, report, run
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -32,10 +38,18 @@ HOLD_EVENTS = 3
 HOLD_CAPACITANCE = 1e-12
 GROUPS = {"pixel": "xpixel0", "load": "xload", "bias": "xbias", "dds": "xdds"}
 PHOTO_AMPS_PER_VOLT = 1e-12
-SHARES_PER_FRAME = 32
-# held capacitance and sample capacitance of each filter, typical, from column_bias
-FILTERS = {"vbp": (10.1e-12, 29.6e-15), "vcn": (0.98e-12, 10.1e-15)}
+SHARES_PER_FRAME = 1
+# held capacitance (with the 32 cascode gates on VCN) and sample capacitance of
+# each filter, typical, from column_bias
+FILTERS = {"vbp": (10.12e-12, 295e-15), "vcn": (5.32e-12, 249e-15)}
 TERMS = ["reset_e", "chain_white_e", "chain_flicker_e", "hold_e", "filter_e"]
+# RST_IN falls at cycle 26 of the row and RST_END rises at cycle 58. A freeze
+# that the RST_END edge itself trips lands a few ns either side of the window's
+# end, so the last 20 ns count as cut.
+RELEASE_WINDOW_S = (58 - 26) * 50e-9
+EDGE_GUARD_S = 20e-9
+SUPPLY_HZ = 1e3
+SUPPLIES = ["vddd", "vdda"]
 
 
 def read_raw_ascii(path):
@@ -97,8 +111,8 @@ def weighted_power(frequency, density):
     return low, high
 
 
-def freeze_time_constant(time, level, ladder_levels, conductance, capacitance):
-    """R(M4) Cfb at the moment it starts to grow faster than real time."""
+def release_freeze(time, level, ladder_levels, conductance, capacitance):
+    """R(M4) Cfb and the time at which it starts to grow faster than real time."""
     order = np.argsort(ladder_levels)
     levels, values = np.asarray(ladder_levels)[order], np.asarray(conductance)[order]
     usable = values > 0
@@ -118,7 +132,35 @@ def freeze_time_constant(time, level, ladder_levels, conductance, capacitance):
     frozen = np.nonzero(growth >= 1)[0]
     if frozen.size == 0:
         raise MeasurementError("R(M4) Cfb never grows faster than real time along the ladder")
-    return float(tau[frozen[0]])
+    return float(tau[frozen[0]]), float(time[frozen[0]])
+
+
+def freeze_time_constant(time, level, ladder_levels, conductance, capacitance):
+    """R(M4) Cfb at the moment it starts to grow faster than real time."""
+    return release_freeze(time, level, ladder_levels, conductance, capacitance)[0]
+
+
+def fall_start(time, level):
+    """Time at which RST leaves its high level, taken at 95 % of its peak."""
+    start = int(np.argmax(level))
+    peak = float(level[start])
+    if peak <= 0:
+        raise MeasurementError("RST never rises in the release waveform")
+    return crossing(time, level, 0.95 * peak, rising=False, after=time[start])
+
+
+def freezes_before_end(delay):
+    """Whether a freeze this long after RST starts to fall comes before RST_END cuts it."""
+    return delay < RELEASE_WINDOW_S - EDGE_GUARD_S
+
+
+def supply_electrons_per_mv(frequency, response, cfb):
+    """Column-line response to a supply at SUPPLY_HZ, in electrons at the photodiode per mV."""
+    if not frequency[0] <= SUPPLY_HZ <= frequency[-1]:
+        raise MeasurementError(f"the supply run does not cover {SUPPLY_HZ:g} Hz")
+    magnitude = np.exp(np.interp(np.log(SUPPLY_HZ), np.log(frequency),
+                                 np.log(np.maximum(np.abs(response), 1e-300))))
+    return float(magnitude * 1e-3 * cfb / ELECTRON)
 
 
 def filter_variance(kt, held, sample):
@@ -158,7 +200,8 @@ def estimate(spectra, loop_response, release_response, held_gains, ladder, relea
 
     levels = [level for level, _ in ladder]
     conductance = [(1 / response_at[0]).real for _, (_, response_at) in ladder]
-    tau_freeze = freeze_time_constant(release[0], release[1], levels, conductance, cfb)
+    tau_freeze, frozen_at = release_freeze(release[0], release[1], levels, conductance, cfb)
+    freeze_delay = frozen_at - fall_start(release[0], release[1])
     factor = 1 + tau_loop / tau_freeze
     figures["reset_e"] = np.sqrt(2 * factor * kt * cfb) / ELECTRON
     figures["hold_e"] = np.sqrt(HOLD_EVENTS * kt / HOLD_CAPACITANCE) * to_electrons
@@ -176,6 +219,8 @@ def estimate(spectra, loop_response, release_response, held_gains, ladder, relea
         "reset_factor": factor,
         "tau_loop_ns": tau_loop * 1e9,
         "tau_freeze_ns": tau_freeze * 1e9,
+        "freeze_ns": freeze_delay * 1e9,
+        "freeze_before_end": float(freezes_before_end(freeze_delay)),
         "cfb_ff": cfb * 1e15,
         "gain_col_uv_per_e": ELECTRON / cfb * 1e6,
         "ctia_pm_readout_deg": margin,
@@ -196,10 +241,16 @@ def held_gain(path):
     return float(np.abs(response[0]))
 
 
+def read_supplies(folder):
+    """Column-line response to each supply, from supply_NAME.txt in the bench's folder."""
+    return {name: read_ac(os.path.join(folder, f"supply_{name}.txt")) for name in SUPPLIES}
+
+
 def main(arguments):
     if len(arguments) < 10:
         raise MeasurementError("usage: noise.py TEMP_C SPECTRA_RAW RELEASE CTIA_OFF CTIA_RELEASE "
-                               "HELD_VBP HELD_VCN LADDER_LEVEL ...")
+                               "HELD_VBP HELD_VCN LADDER_LEVEL ... (supply_vddd.txt and "
+                               "supply_vdda.txt beside SPECTRA_RAW)")
     temperature = float(arguments[0])
     spectra = read_raw_ascii(arguments[1])
     if "frequency" not in spectra or "onoise_spectrum" not in spectra:
@@ -214,11 +265,18 @@ def main(arguments):
         if not match:
             raise MeasurementError(f"{path}: ladder files are named ladder_LEVEL.txt")
         ladder.append((float(match.group(1)), read_transimpedance(path)))
+    supply_responses = read_supplies(os.path.dirname(arguments[1]))
+
     print("noise: estimate from .noise of the chain plus reset and hold kT/C added analytically", file=sys.stderr)
     figures = estimate(spectra, loop_response, release_response, held_gains, ladder,
                        (release_table[:, 0], release_table[:, 1]), temperature)
     for term in TERMS:
         print(f"noise: {term} {figures[term]:.1f} e-", file=sys.stderr)
+    print(f"noise: freeze {figures['freeze_ns']:.0f} ns after RST starts to fall", file=sys.stderr)
+
+    for name, (frequency, response) in supply_responses.items():
+        figures[f"{name}_e_per_mv"] = supply_electrons_per_mv(frequency, response, figures["cfb_ff"] * 1e-15)
+        print(f"noise: {name} {figures[f'{name}_e_per_mv']:.3f} e- per mV at 1 kHz", file=sys.stderr)
     report(figures)
 
 

@@ -105,3 +105,66 @@ def test_missing_raw_file_fails(tmp_path):
     print("noise: a missing rawfile must fail")
     with pytest.raises(MeasurementError, match="cannot read"):
         noise.read_raw_ascii(str(tmp_path / "absent.raw"))
+
+
+def exponential_release(slope=0.2e6, thermal=1.4 * 0.0259):
+    """A linear fall of RST from 1.2 V and an M4 conductance that grows e-fold every n UT."""
+    levels = np.linspace(0.5, 1.2, 15)
+    conductance = 1e-6 * np.exp((levels - 1.2) / thermal)
+    time = np.linspace(0, 4e-6, 40001)
+    level = np.maximum(1.2 - slope * time, 0.4)
+    return time, level, levels, conductance
+
+
+def test_freeze_time_after_the_fall_starts():
+    print("noise: the freeze of an exponential release comes n UT/s ln(n UT/(s R0 C)) after RST falls")
+    slope, thermal, capacitance = 0.2e6, 1.4 * 0.0259, 5e-15
+    time, level, levels, conductance = exponential_release(slope, thermal)
+    tau, frozen_at = noise.release_freeze(time, level, levels, conductance, capacitance)
+    start = noise.fall_start(time, level)
+    # R C starts at 5 ns at 1.2 V and grows as exp(s t / n UT)
+    expected = thermal / slope * np.log(thermal / slope / 5e-9)
+    assert start == pytest.approx(0.06 / slope, rel=1e-3)
+    assert frozen_at == pytest.approx(expected, rel=0.01)
+    assert tau == pytest.approx(thermal / slope, rel=0.02)
+
+
+def test_freeze_on_the_rst_end_edge_counts_as_cut():
+    print("noise: a freeze 1500 ns after RST falls lands before RST_END, one on its edge does not")
+    assert noise.freezes_before_end(1500e-9)
+    assert not noise.freezes_before_end(1595e-9)
+    assert not noise.freezes_before_end(1700e-9)
+
+
+def test_release_that_never_falls_fails():
+    print("noise: a release waveform with RST stuck high must fail")
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasurementError, match="falling"):
+        noise.fall_start(time, np.full_like(time, 1.8))
+
+
+def test_supply_response_in_electrons_per_mv():
+    print("noise: 0.1 V/V at 1 kHz on 5 fF is 3.12 e- per mV")
+    frequency = np.logspace(3, 4, 6)
+    response = np.full(frequency.size, 0.1 + 0j)
+    assert noise.supply_electrons_per_mv(frequency, response, 5e-15) == pytest.approx(3.1210, rel=1e-4)
+    # read at 1 kHz, not at the top of the run
+    falling = 0.1 * 1e3 / frequency + 0j
+    assert noise.supply_electrons_per_mv(frequency, falling, 5e-15) == pytest.approx(3.1210, rel=1e-4)
+
+
+def test_supply_run_above_1khz_fails():
+    print("noise: a supply run that starts above 1 kHz must fail")
+    frequency = np.logspace(3.5, 4, 4)
+    with pytest.raises(MeasurementError, match="1000 Hz"):
+        noise.supply_electrons_per_mv(frequency, np.full(4, 0.1 + 0j), 5e-15)
+
+
+def test_missing_or_garbled_supply_run_fails(tmp_path):
+    print("noise: a missing supply run, or one with a column short, must fail")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        noise.read_supplies(str(tmp_path))
+    (tmp_path / "supply_vddd.txt").write_text(" 1.0e3 1.0e-2 1.0e-4\n 1.6e3 1.0e-2 1.5e-4\n")
+    (tmp_path / "supply_vdda.txt").write_text(" 1.0e3 1.0e-2\n 1.6e3 1.0e-2\n")
+    with pytest.raises(MeasurementError, match="expected 3"):
+        noise.read_supplies(str(tmp_path))

@@ -20,7 +20,7 @@ vddd vddd 0 {vddd}
 .ic v(vbp)=0 v(vcn)=0 v(xbias.vbp_s)=0 v(xbias.vcn_s)=0
 
 .control
-save vbp vcn xbias.vbp_m xbias.vcn_m
+save vbp vcn xbias.vbp_m xbias.vcn_m tx_drive vddd
 tran 20n 70.6u 0 100n
 
 * Take each held node at the end of the bypass (cycle 80, 4.075 us), after
@@ -29,6 +29,8 @@ meas tran vbp_bypass find v(vbp) at=4.07u
 meas tran vcn_bypass find v(vcn) at=4.07u
 meas tran vbp_landed find v(vbp) at=30.6u
 meas tran vcn_landed find v(vcn) at=30.6u
+meas tran vbp_row4 find v(vbp) at=50.6u
+meas tran vcn_row4 find v(vcn) at=50.6u
 meas tran vbp_row8 find v(vbp) at=70.6u
 meas tran vcn_row8 find v(vcn) at=70.6u
 meas tran vbp_master find v(xbias.vbp_m) at=70u
@@ -44,19 +46,33 @@ let vcn_fraction = 248.6/(248.6 + 5060 + 258)
 let shares = 8
 let vbp_gap_mv = 1000*(vbp_row8 - vbp_landed)/(1 - (1 - vbp_fraction)^shares)
 let vcn_gap_mv = 1000*(vcn_row8 - vcn_landed)/(1 - (1 - vcn_fraction)^shares)
+* The fraction that four shares close, from the rows' drift, shows whether
+* the shares complete (0.108 for VBP and 0.167 for VCN from the MIMs)
+let vbp_fraction4 = 1 - (vbp_row8 - vbp_row4)/(vbp_row4 - vbp_landed)
+let vcn_fraction4 = 1 - (vcn_row8 - vcn_row4)/(vcn_row4 - vcn_landed)
 let vbp_landing_mv = 1000*(vbp_landed - vbp_bypass)
 let vcn_landing_mv = 1000*(vcn_landed - vcn_bypass)
 let vbp_landed_mv = 1000*vbp_landed
 let vcn_landed_mv = 1000*vcn_landed
 let vbp_master_mv = 1000*vbp_master
 let vcn_master_mv = 1000*vcn_master
-echo "vbp_gap_mv = $&vbp_gap_mv"
-echo "vcn_gap_mv = $&vcn_gap_mv"
-echo "vbp_landing_mv = $&vbp_landing_mv"
-echo "vcn_landing_mv = $&vcn_landing_mv"
-echo "vbp_landed_mv = $&vbp_landed_mv"
-echo "vcn_landed_mv = $&vcn_landed_mv"
-echo "vbp_master_mv = $&vbp_master_mv"
-echo "vcn_master_mv = $&vcn_master_mv"
+* Print nothing if the digital source never played: when ngspice falls back
+* to its transient operating point, the source stays at its unknown level
+meas tran tx_peak max v(tx_drive) from=4u to=30u
+let supply = v(vddd)[0]
+if tx_peak < 0.8*supply
+  echo "error: the sequencer playback stayed at its unknown level"
+else
+  echo "vbp_gap_mv = $&vbp_gap_mv"
+  echo "vcn_gap_mv = $&vcn_gap_mv"
+  echo "vbp_fraction4 = $&vbp_fraction4"
+  echo "vcn_fraction4 = $&vcn_fraction4"
+  echo "vbp_landing_mv = $&vbp_landing_mv"
+  echo "vcn_landing_mv = $&vcn_landing_mv"
+  echo "vbp_landed_mv = $&vbp_landed_mv"
+  echo "vcn_landed_mv = $&vcn_landed_mv"
+  echo "vbp_master_mv = $&vbp_master_mv"
+  echo "vcn_master_mv = $&vcn_master_mv"
+end
 .endc
 .end
