@@ -17,9 +17,9 @@ passes onto CH2 leaves OUT = VREF + (Vsig - Vrst). The column bias is powered
 down between rows and wakes in each row, and every row driver holds its reset
 and select lines at VSS while the column sleeps. The two bias voltages that set
 the CTIA's operating point, VBP on the load and VCN on the pixels' cascodes,
-are held on switched-capacitor filters whose time constants (10 ms and 6 ms)
-are long against the 1 ms between a pixel's release and its next read, so
-their noise is common to both.
+are held on switched-capacitor filters that share once a frame, with time
+constants (34 ms and 22 ms) long against the 1 ms between a pixel's release
+and its next read, so their noise is common to both.
 
 The pixel, the column load and the DDS stage are drawn, and every figure in
 this datasheet comes from their extraction, with the row drivers and the
@@ -30,7 +30,7 @@ Block diagram
 
 ::
 
-     CLK, RST_N --> sequencer --> WAKE SETTLE BOOST TX SHS SHR HOLD RST_END
+     CLK, RST_N --> sequencer --> WAKE SETTLE BOOST SHARE TX SHS SHR HOLD RST_END
                            |
                            +--> SEL_IN[31:0], RST_IN[31:0]
                                      |
@@ -43,7 +43,7 @@ Block diagram
                                                                   |
                                                                   +--- dds (SHS SHR HOLD) ---> OUT (500 fF)
 
-      IBIAS, WAKE, TX, SETTLE, BOOST, HOLD --> column_bias --> VBP VCP VCN VBD VCD VBR VREF
+      IBIAS, WAKE, TX, SETTLE, BOOST, HOLD, SHARE --> column_bias --> VBP VCP VCN VBD VCD VBR VREF
 
 The sequencer is delivered as RTL (``rtl/sequencer.sv``) and is placed in the
 digital part of the chip. Everything below it is one column of the analog
@@ -89,6 +89,12 @@ Ports
      - high in the first part of the settle row only: the bias masters run at four
        times their current to charge the held nodes; must fall while SETTLE is
        still high
+   * - SHARE
+     - input
+     - VDDD logic
+     - lets the bias filters share their samples into the held VBP and VCN while
+       HOLD is high and TX low: in the landing shares of the settle row and once
+       a frame, in the last row
    * - TX
      - input
      - VDDD logic
@@ -185,14 +191,17 @@ Operation
 ---------
 
 One row takes 100 cycles of the 20 MHz clock. After reset the sequencer
-(``rtl/sequencer.sv``) runs one settle row, with WAKE high for 96 cycles,
-SETTLE high for the first 80, BOOST high for the first 40 and no row
-selected. The masters of VBP and VCN run at four times their current while
-BOOST is high and at their own current for the last 40 cycles of the bypass,
-so the held nodes are left at the level of the masters as a row sees them. It then reads the 32 rows
-back to back and leaves the column powered down for the rest of each 1 ms
-frame. The first frame after the settle row releases every pixel for the first
-time and is not valid.
+(``rtl/sequencer.sv``) runs one settle row of 612 cycles (30.6 us) with no row
+selected. SETTLE bypasses the bias filters for the first 80 cycles, so VBP
+and VCN charge from their masters, which run at four times their current
+while BOOST is high (the first 40 cycles). The settle row then ends with 128
+landing shares of four cycles each (TX, one idle cycle, two cycles of SHARE),
+which leave the held nodes at the level that the rows' shares hold them at,
+switch charge included, and WAKE falls at cycle 608. The sequencer then reads
+the 32 rows back to back and leaves the column powered down for the rest of
+each 1 ms frame. The bias filters share once a frame, in the last row. The
+first frame after the settle row releases every pixel for the first time and
+is not valid.
 
 .. list-table::
    :header-rows: 1
@@ -222,10 +231,12 @@ time and is not valid.
    * - 84
      - SHR falls, OUT is held
    * - 86
-     - TX, SEL[r] and RST_END fall
+     - TX, SEL[r] and RST_END fall, the bias filters hold their samples
+   * - 87 to 91
+     - SHARE is high in the last row of the frame, the bias filters share
+       their samples into the held VBP and VCN
    * - 96
-     - HOLD and WAKE fall, the column parks and the bias filters share their
-       samples
+     - HOLD and WAKE fall, the column parks
 
 Power-down and wake
 -------------------
@@ -246,9 +257,9 @@ valid for a converter from SHR's second fall (cycle 84) until HOLD falls
 (cycle 96). After HOLD falls OUT goes to VSS.
 
 You must run the settle row after every reset or supply start. It charges
-VBP and VCN through the filters' bypass. The first frame after it releases
-each pixel for the first time, so its reads are not valid. Every frame after
-it is.
+VBP and VCN through the filters' bypass and lands them with its landing
+shares. The first frame after it releases each pixel for the first time, so
+its reads are not valid. Every frame after it is.
 
 Performance
 -----------
@@ -690,7 +701,8 @@ Sequencer
 ---------
 
 ``rtl/sequencer.sv`` runs the rows from the 20 MHz clock. Its parameters are
-``ROWS`` (32), ``ROW_CYCLES`` (100) and ``FRAME_CYCLES`` (20000, a 1 ms frame).
+``ROWS`` (32), ``ROW_CYCLES`` (100), ``FRAME_CYCLES`` (20000, a 1 ms frame)
+and ``LAND_SHARES`` (128, the landing shares of the settle row).
 Every output is registered, and RST_N clears them all asynchronously and
 starts the settle row.
 
@@ -698,7 +710,8 @@ The testbench ``tests/logic/sequencer_tb.sv`` runs the sequencer around the
 column model from reset through the settle row and four frames. It checks
 every control in every cycle against the row sequence, and the rules behind
 it: one row selected at a time, RST only inside its own row, RST_END after the
-release and before S1 closes again, two SHR phases in every row, SETTLE only
+release and before S1 closes again, two SHR phases in every row, SHARE only
+with HOLD high and never with TX, 128 landing shares in the settle row, SETTLE only
 in the settle row and falling before WAKE, and WAKE low between rows and for
 the rest of the frame. It feeds a different charge to each row in every frame
 and checks the 96 reads of frames 1 to 3 against VREF + (CH1/CH2) Q/Cfb within
@@ -731,10 +744,35 @@ first frames after reset to drift by several millivolts and to spread by more
 than the offset row above, for some 40 frames.
 
 The high level of SEL is VDDD, and the row select device sits in the source of
-the input device, so a change of VDDD between a pixel's release and its read
-moves its output. The design review estimated 0.9 to 3.7 e- per mV of VDDD
-and 0.4 to 0.5 e- per mV of VDDA, from ff_hot to ss_cold (design review, R25).
-No bench measures this yet, so keep VDDD quiet over each 1 ms frame.
+the input device, so a change of a supply between a pixel's release and its
+read 1 ms later moves its output. The column's supply sensitivity between
+release and read, from the ``noise`` bench (AC at 1 kHz in the readout state,
+70 C, extracted, ``vddd_e_per_mv`` and ``vdda_e_per_mv``), is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VDDD (e- per mV)
+     - 2.08
+     - 3.74
+     - 0.90
+   * - VDDA (e- per mV)
+     - 0.50
+     - 0.53
+     - 0.40
+
+Both miss the 0.5 e- per mV that the design aims at (design review, R25), so
+keep VDDD, and to a lesser degree VDDA, quiet over each 1 ms frame: 10 mV of
+VDDD wander between a release and its read costs up to 37 e-.
+
+The freeze of the reset noise depends on the V* replica VBR, whose mismatch
+moves it by a few hundred nanoseconds across columns (design notes, "The
+release replica's mismatch"). The read noise of the samples run stays within
+the limit, but its margin varies from column to column.
 
 Layout
 ------

@@ -931,3 +931,139 @@ clock edge, so an ``@(posedge sel[r])`` in a testbench or a model fired every
 cycle. Each vector is now decoded in one assignment (a one shifted by the row
 number). The recorded vectors of the frame and readout benches did not
 change.
+
+The settle row lands the held bias through the row's own switches
+-------------------------------------------------------------------
+
+The boost that ended before the bypass opened (the note above) left the held
+nodes at the master's level, while the row shares hold them at the master's
+level plus the charge that the sample and share switches leave on the 30 fF
+sample capacitors, 4 to 7 mV on VBP. The only landing that includes that
+charge exactly is one through the same switches in the same state as a row.
+With 30 fF shares on 10 pF that takes some 2000 shares after the bypass, and
+a first cut with 2048 landing shares (205 us) was dropped before it was
+judged: the extracted column simulates at about 20 s per microsecond of them,
+70 minutes a sample for the landing bench, and the frame and two-frame
+offset benches would have grown by as much.
+
+The filters now share once a frame, in the last row, through sample
+capacitors ten times larger (CSBP 0.30 pF, CSCN 0.25 pF). A sample and share
+switch of the same size leaves a tenth of the step on them, a share moves a
+held node by 2.8 % (VBP) and 4.5 % (VCN) of its gap, and with one share
+between a pixel's release and its read the filters' time constants are 34 ms
+and 22 ms. The sequencer gained a SHARE output, which ``column_bias`` ANDs
+into the share switches. In the last row of each frame SHARE is high from
+cycle 87 to 91, one cycle after TX has opened the sample switches, and the
+settle row ends its bypass at cycle 80 with 128 landing shares of four
+cycles each: TX (sample), one cycle for the column line to settle, and two of
+SHARE. Every share, in a row or in the settle row, thus opens and closes on
+SHARE alone while WAKE, HOLD and the guard stay still. The settle row now
+lasts 612 cycles (30.6 us) instead of 100. The readout bench and the model's
+reads play the sequencer without the landing shares, so that their reads
+keep their times.
+
+Four failures were met on the way.
+
+* The new port was named SHARE, and the column bias already had an internal
+  net called share, the gate of the share switches. SPICE names ignore case,
+  so the port drove the NAND's output, and the bypass charged the held VBP to
+  49 mV instead of 0.67 V in the first landing probe. The internal net is now
+  ``share_gate``.
+* The landing bench plays the sequencer through a digital source, which stays
+  at its unknown level (half the supply on every control) for the whole run
+  whenever ngspice falls back to its transient operating point. That happened
+  at ``reltol=1e-5``, and at ss_cold with the 32 extracted pixels in the
+  fixture, and such a run reports a column that never woke. The bench runs at
+  ``reltol=1e-4``, its fixture carries the pixels' cascode gates as a
+  capacitor so that the operating point converges, and it prints no figure
+  when the source did not play.
+* The guard switch that holds the sample node at the held level in
+  power-down (MNXB, MNXC) was enabled from TX and from the share, so it
+  closed for about two gate delays at every share, between the sample switch
+  opening and the share switch closing, and put the guard node's level (14 mV
+  above the held VBP at ff_hot, after a row with the guard open) onto the
+  sample capacitor. At ff_hot the rows then held VBP and VCN 2 mV above the
+  level of the landing shares (landing probe, two samples). The guard is now
+  enabled only while TX and HOLD are both low.
+* With the landing shares a cycle of TX and a cycle of HOLD alone, the share
+  closed on TX falling in the settle row and opened on HOLD falling with WAKE
+  in a row. The rows held VBP 0.2 mV below the landing level at tt and
+  ff_hot (probe, two samples a corner). With the shares on SHARE alone the
+  VBP gap is -0.10 to -0.03 mV at every corner.
+
+The recorded landing run (``held_landing``, 30 samples a corner, bias as
+schematic with the extracted column load, "Mismatch and start-up runs",
+note 9) leaves the held VBP within 0.11 mV of the rows' share level at every
+corner (-0.09 to -0.03, -0.08 to -0.05 and -0.11 to -0.06 mV at tt, ss_cold
+and ff_hot). The held VCN lands within 0.3 mV only at tt (-0.30 to -0.16 mV).
+At ff_hot it lands 0.28 to 0.41 mV high, and at ss_cold 0.15 to 5.3 mV low,
+where the bypass leaves it 12 to 36 mV below its share level (the VCN master
+at its own current, and its sample and share switches passing 1.03 V with
+little overdrive) and 128 landing shares do not close that in every sample.
+The VCN figure also depends on what stands on the cascode line: in the probe
+with the 32 extracted pixels in the fixture instead of their gate
+capacitance, the tt and ff_hot gaps came out about 0.6 mV higher. The VCN landing
+stays in ``signoff/pending``. A longer bypass at the masters' own current,
+or more landing shares, are the next steps; neither was run.
+
+The two-frame offset run on this circuit (``offset_frame``, ff_hot, commit
+74186e7) gives 1.53 mV sigma on samples 1 to 6 (432.3 to 435.9 mV), against
+4.81 mV on the same seeds before, and within the 3 mV limit. OUT of
+row 0 moves by -0.1 to +1.1 mV from the second frame to the third, and the
+held VBP by 3 uV between row 0's release in frame 2 and its read in frame 3,
+against 0.17 to 0.60 mV before.
+
+Supply rejection between a release and its read
+-----------------------------------------------
+
+The ``noise`` bench now drives each supply at AC in its readout state, with
+the island and the held nodes on their ties, and prints the column line's
+response at 1 kHz referred to the photodiode (``vddd_e_per_mv``,
+``vdda_e_per_mv``). On the committed column it reads 2.08, 3.74 and 0.90 e-
+per mV of VDDD and 0.50, 0.53 and 0.40 e- per mV of VDDA at tt, ss_cold and
+ff_hot (``signoff sim signoff/tomlux.toml noise --corner tt,ss_cold,ff_hot``,
+70 C, extracted core), the figures that the design review estimated. Both
+miss the 0.5 e- per mV that the plan asks for, VDDA only just.
+
+A SEL rail was tried outside the committed design: SEL's pull-up in every
+row driver from a rail made by 2 uA, mirrored from the VBP master, into two
+stacked nMOS diodes, with 1 pF on the rail, and a cascode on the mirror that
+sets VCP. The cascode took the VDDA figure to 0.03 to 0.07 e- per mV. The
+VDDD figure rose instead, to 5.1 to 8.5 e- per mV in the column sign-off's
+noise bench, while a mismatch run of the same bench on the same circuit
+printed under 0.001 e- per mV. That disagreement was not traced, so neither
+change was taken, and both figures stay in ``signoff/pending``. The
+datasheet quotes the committed column's figures.
+
+The release replica's mismatch
+------------------------------
+
+The ``noise`` bench now also prints ``freeze_ns``, the time from RST starting
+to fall to the freeze of the reset noise, and ``freeze_before_end``, 1 when
+that falls before RST_END cuts the release 1.6 us after RST_IN falls. On the
+committed column the freeze falls 1333, 1468 and 1033 ns after RST starts to
+fall at tt, ss_cold and ff_hot (70 C), and before RST_END at every corner.
+At ss_cold and 0 C (one run without mismatch, ``signoff sim
+signoff/tomlux.toml noise --corner ss_cold --at temp=0``) it falls 1141 ns
+after RST starts to fall, also before RST_END, with a reset factor of 1.069.
+
+In the probe circuit of the note above, twelve mismatch samples at ss_cold
+and 70 C gave a freeze spread of 186 ns sigma with MNBR as six W=0.42 um units
+and its current source six times as wide (7.8 uA), against 339 ns with one
+unit (nine samples). The read noise stayed at 55.3 to 56.9 e-. Six units are
+far from the 50 ns sigma that the plan asks for, and the area that the
+square-root law asks for would cost more current than the power limit
+leaves, so the replica was left as it was. The freeze spread stays in
+``signoff/pending``. The 30-sample noise runs at ss_cold at 70 C and 0 C were
+not made on the committed column.
+
+The build's own Python environment
+----------------------------------
+
+``.ci/run`` installed numpy, scipy and pytest with ``python3 -m pip`` into the
+Python on PATH, which a Python marked as externally managed refuses. The
+Makefile now makes a virtual environment in ``build/venv``, installs the
+packages into it, and puts its ``bin`` first on the PATH of everything it
+starts, so the sign-off's measurement scripts run in it too. ``.ci/run``
+installs ``python3-venv`` and ``python3-yaml`` (for the flow scripts' own
+Python) with apt and calls ``make venv`` before ``make check``.

@@ -232,9 +232,8 @@ now, or what it still waits for. Figures live in the README's results table.
        kT/C.
      - Loses up to 1.5 e- of read-noise margin
      - The filters are switched-capacitor, so their term is computed from
-       kT·Cs/Ch² for each of the 32 shares between a release and the next
-       transfer, through the held node's gain to the column line measured by
-       the bench.
+       kT·Cs/Ch² for the one share between a release and the next transfer,
+       through the held node's gain to the column line measured by the bench.
      - ``noise`` bench prints ``filter_vbp_e``, ``filter_vcn_e`` and
        ``filter_e``.
    * - R24
@@ -243,28 +242,34 @@ now, or what it still waits for. Figures live in the README's results table.
        masters' level, several millivolts off the level that the row shares
        hold, and the column drifted for about 40 frames after reset.
      - Blocks dds_offset_sigma in the first frames
-     - A BOOST control from the sequencer ends the boost at cycle 40 of the
-       settle row while SETTLE keeps the bypass closed to cycle 80. The VCN
-       sample and share switches are lvt in one p-well on vcn_s, so the
-       bypass conducts near 1 V at ss_cold. Partly fixed: the held nodes
-       still land -5 to +7 mV (VBP) and up to 53 mV (VCN, ss_cold) off the
-       share level, against 0.3 mV, because the shares add the switches'
-       charge and the VCN master settles slowly at ss_cold (design notes,
-       "Offset with the other rows read: the boost ends before the bypass
-       opens").
-     - ``held_landing`` and ``offset_frame`` in ``make mismatch``, recorded
-       outside CI ("Mismatch and start-up runs"). Open, in
-       ``signoff/pending`` as ``dark_with_other_rows``.
+     - BOOST ends the boost at cycle 40 while SETTLE keeps the bypass closed
+       to cycle 80. The filters share once a frame, in the last row, through
+       sample capacitors ten times larger (0.30 and 0.25 pF), so the switches'
+       charge moves the share level by a tenth as much, and the settle row
+       ends with 128 landing shares through the same switches, each opened
+       and closed by a new SHARE control as in a row. The guard switch no
+       longer closes between the sample and the share (design notes, "The
+       settle row lands the held bias through the row's own switches").
+     - ``held_landing`` (30 samples a corner) and ``offset_frame`` (ff_hot)
+       in ``make mismatch``, recorded outside CI ("Mismatch and start-up
+       runs", note 9).
    * - R25
      - SEL's high level is VDDD and M3 sits in M1's source, so a change of
        VDDD between a pixel's release and its read reaches the column line
        through the noise gain of about 45 (up to 3.7 e- per mV at ss_cold).
      - Loses read noise and offset in a real chip
-     - Not yet worked on.
-     - No bench yet. Open.
+     - Not fixed. A SEL rail from a current-fed diode stack and a cascode on
+       the VCP mirror were tried outside the committed design and not taken
+       (design notes, "Supply rejection between a release and its read").
+     - ``noise`` bench prints ``vddd_e_per_mv`` and ``vdda_e_per_mv`` at every
+       corner in CI. Open, in ``signoff/pending``.
    * - R26
      - The V* replica MNBR places the release clamp's knee and the slow sink,
        and its mismatch moves the freeze by about 120 ns sigma at ss_cold.
      - Loses read-noise margin across columns
-     - Not yet worked on.
-     - No bench yet. Open.
+     - Not fixed. Six MNBR units with their current sources at the same
+       density were tried outside the committed design: the freeze spread
+       fell from 339 to 186 ns sigma, against 50 ns (design notes, "The
+       release replica's mismatch").
+     - ``noise`` bench prints ``freeze_ns`` and ``freeze_before_end``. Open,
+       in ``signoff/pending``.

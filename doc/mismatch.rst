@@ -39,10 +39,17 @@ two-frame offset run were made again on that circuit, side by side::
     make mismatch MISMATCH_RUNS=held_landing MISMATCH_JOBS=2
     signoff sim tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 12 -j 6 --out build/mismatch/offset_frame
 
+After the filters moved to one share a frame with the landing shares in the
+settle row (commits 74186e7 and ca83458), the two runs were made once more,
+side by side, the landing run with 30 samples a corner on the bias fixture
+(note 9)::
+
+    signoff sim tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 12 -j 6 --out build/mismatch/offset_frame
+    signoff sim tests/mismatch/mismatch.toml held_landing --corner tt,ss_cold,ff_hot --samples 30 -j 3 --out build/mismatch/held_landing
+
 The sample counts in ``make/mismatch.mk`` are the ones that ran. Each offset
 run was cut from the 30 samples of the sign-off row: ``offset_frame`` to 12,
-``offset_dark2`` to 4 and ``offset`` to 2, and ``held_landing`` to 8 a
-corner. A sigma from so few samples is
+``offset_dark2`` to 4 and ``offset`` to 2. A sigma from so few samples is
 uncertain by 30 % to 70 %, so read those rows as a first look.
 
 The configuration ``tests/mismatch/mismatch.toml`` has the library, layout
@@ -115,6 +122,26 @@ and DDS) and the row driver and column bias as schematics.
      - **missed** at every corner, see note 8
      - extracted core, bias as schematic
      - ``make mismatch MISMATCH_RUNS=held_landing MISMATCH_JOBS=2``
+   * - Offset, other 31 rows read, as above, filters sharing once a frame
+       with the landing shares (commit 74186e7), ff_hot, samples 1 to 6 of 12
+     - sigma of OUT
+     - 1.53 mV (432.3 to 435.9 mV); samples 7 to 12 not finished, see note 9
+     - 3 mV (specification)
+     - met on 6 samples
+     - extracted
+     - ``signoff sim tests/mismatch/mismatch.toml offset_frame --corner ff_hot --samples 12 -j 6 --out build/mismatch/offset_frame``
+   * - Held nodes after the settle row against their share level, tt,
+       ss_cold and ff_hot, 30 samples a corner, filters sharing once a frame
+       with the landing shares (commit ca83458)
+     - share level less landed level, VBP and VCN
+     - VBP -0.09 to -0.03, -0.08 to -0.05 and -0.11 to -0.06 mV; VCN -0.30
+       to -0.16, 0.15 to 5.34 and -0.41 to -0.28 mV (tt, ss_cold, ff_hot)
+     - 0.3 mV or less in every sample (plan)
+     - VBP met at every corner; VCN met at tt only (28 of 30 samples outside
+       at ss_cold, 29 at ff_hot), see note 9
+     - bias as schematic, extracted column load, pixels as their gate
+       capacitance
+     - ``signoff sim tests/mismatch/mismatch.toml held_landing --corner tt,ss_cold,ff_hot --samples 30 -j 3 --out build/mismatch/held_landing``
    * - Offset, 1 pA dark current on row 0, ff_hot, 4 samples (cut from 30)
      - sigma of OUT
      - 2.29 mV (563.5 to 568.8 mV)
@@ -468,3 +495,32 @@ Notes on the results
    (0.17 to 0.60 mV) at -32 mV a mV, with a correlation of -0.96 and 1.3 mV
    left after the fit. The design notes ("Offset with the other rows read:
    the boost ends before the bypass opens") give the analysis.
+
+9. The landing run now plays the sequencer RTL (a one-row frame, so that
+   every row shares as the last row of a frame does) into the column bias
+   alone: the column load is extracted, and the 32 pixels, held off with the
+   column line parked at VDDA whenever the filters share, stand on VCN as the
+   0.26 pF of gate capacitance that an AC run of the 32 extracted pixels gives
+   there. With the pixels themselves in the fixture, ngspice found no
+   operating point at ss_cold, fell back to its transient one, and the
+   digital source never played. The bench reads each held node at the end of
+   the bypass, after the 128 landing shares and after rows 4 and 8, and
+   takes the gap from the drift over the eight row shares and the share
+   fraction of the MIMs. The fraction that four row shares close, from the
+   drift between rows 4 and 8, came out 0.08 to 0.33 for VBP (its drift is
+   only microvolts) and 0.13 to 0.21 for VCN, against 0.109 and 0.167 from
+   the MIMs, so the shares complete. VBP lands within 0.11 mV everywhere.
+   VCN lands within 0.3 mV only at tt. At ss_cold the bypass leaves it 12 to
+   36 mV low and the landing shares leave 0.15 to 5.3 mV of that, at ff_hot
+   it lands 0.28 to 0.41 mV high. In a probe with the 32 extracted pixels in
+   the fixture (two samples, tt and ff_hot) the VCN gaps came out about
+   0.6 mV higher than with their gate capacitance, so the VCN figure is only
+   good to that amount.
+
+   The two-frame offset run on the same sequence gives 1.53 mV sigma on its
+   first six seeds (mV, third frame: 432.3, 435.9, 435.9, 433.2, 433.5,
+   433.3), with OUT moving by -0.1 to +1.1 mV from the second frame to the
+   third and the held VBP by 3 uV between row 0's release in frame 2 and its
+   read in frame 3. Seeds 7 to 12 ran for over an hour and were stopped
+   before they finished, to leave the machine to the CI run, so the 12-seed
+   figure that the plan asks for was not made.

@@ -5,11 +5,11 @@ MISMATCH_JOBS ?= 2
 MISMATCH_RUNS := m4_leak cfb release held_droop held_landing island_charge offset_frame offset offset_dark2
 
 # Each run's corner and sample count. The offset runs are cut from 30 samples
-# to 12, 4 and 2, and the landing run to 8 a corner, to keep each run within
-# one to two hours. One sample of the 1 ms integration takes 4.5 to 7
-# minutes, one of the landing run about 6, and one of the two-frame
-# offset_frame run about 60 at its tight current and charge tolerances, so
-# its 12 samples take about two hours on 6 or 7 cores.
+# to 12, 4 and 2 to keep each run within one to two hours. One sample of the
+# 1 ms integration takes 4.5 to 7 minutes, one of the landing run on its bias
+# fixture about 2, and one of the two-frame offset_frame run 65 to 80 at its
+# tight current and charge tolerances, so its 12 samples take between two and
+# three hours on 6 cores.
 MISMATCH_ARGS_m4_leak := --corner ff_hot --samples 200
 MISMATCH_ARGS_cfb := --corner tt --samples 200
 MISMATCH_ARGS_release := --corner ss_cold,ff_hot --samples 0
