@@ -31,7 +31,7 @@ The pixel, the column load and the DDS stage are drawn in Magic
 (`layout/*.tcl`) and every bench of the column simulates their extraction;
 the row drivers and the column bias are schematics. The figures below come
 from `signoff run signoff/tomlux.toml` on the extraction, in the `.ci/run` of
-commit 2188b8a in a clean clone, which ended in SIGNOFF PASS. The worst corner is given. The sign-off's own
+commit 2188b8a in a clean clone, which ended in SIGNOFF PASS, before the bias filters moved to one share a frame. The `.ci/run` of commit 6ed2838, after that change, also ended in SIGNOFF PASS for all four configurations; its figures were not copied into this table. The worst corner is given. The sign-off's own
 table calls these figures "on the schematic", because the row drivers and the
 column bias are still schematics.
 
@@ -63,13 +63,19 @@ transient fallback in some samples, which moved the ss_cold figure by about
 0.6 mV in earlier runs (design notes, "The offset bench spent most of its
 time failing to find an operating point").
 
-One offset case outside the sign-off misses the 3 mV limit: with the other
-31 rows read during the integration, row 0's dark level in the third frame
-after reset spreads by 4.81 mV at ff_hot (12 samples, commit 1bb2dda,
-extraction), because the settle row leaves the held VBP a few millivolts off
-the level that the row shares hold it at. Three attempts are recorded, and
-the case stays in `signoff/pending` as `dark_with_other_rows` ("Mismatch and
-start-up runs", note 8).
+One offset case runs outside the sign-off: with the other 31 rows read
+during the integration, row 0's dark level in the third frame after reset
+spreads by 1.53 mV at ff_hot on the first 6 of its 12 seeds (commit 74186e7,
+extraction), against 4.81 mV before the bias filters moved to one share a
+frame with landing shares in the settle row. Its last six seeds were stopped
+before they finished. The landing run leaves the held VBP within 0.11 mV of
+the level that the row shares hold it at, at every corner, but not the held
+VCN at ss_cold and ff_hot ("Mismatch and start-up runs", note 9).
+
+The column's supply sensitivity between a release and its read, which the
+`noise` bench prints, misses the 0.5 e- per mV that the design aims at:
+up to 3.74 e- per mV of VDDD and 0.53 e- per mV of VDDA at ss_cold. These
+items and the release replica's spread stand in `signoff/pending`.
 
 The read-noise figure is an estimate: the `.noise` spectrum of the chain,
 weighted by its two samples 1 ms apart, plus the reset noise of the two
@@ -124,7 +130,7 @@ test, and `make sequencer-flow` places and routes it. `make crossings`,
 adds), and `make layout-pictures` redraws the PNGs of the drawn cells. `.ci/run` installs
 what the build needs and runs `make check`, which signs off the four
 configurations at once, the three cells' at the lowest priority. Its run in
-a clean clone of commit 2188b8a (empty HOME, `CI=true`) took 23 min 4 s of
+a clean clone of commit 6ed2838 (empty HOME, `CI=true`, only the system Python and the tools on PATH) took 23 min 32 s of
 wall time on 8 cores, within the 30 minutes that CI aims at. The column's
 sign-off set it: its rows took 1162 s and its three planted faults 212 s.
 Within the rows, the `model` bench takes about 6 minutes of one core at each
