@@ -177,7 +177,10 @@ The unclipped range is the charge, interpolated between the bench's five reads
 (0.5 to 6.5 fC), at which OUT falls 2 % below the line through its first two
 reads. The full-scale charge is 6 fC. The active-power limit holds at typical only, so it
 judges none of these figures. The power-down limit is stated at 70 C at the
-fast corner, which ff_hot_lowvdd and ff_hot_rchigh are.
+fast corner, which ff_hot_lowvdd and ff_hot_rchigh are. The power figures
+were recorded while the ``power`` bench still measured a read of a pixel
+never released, which draws less than a read in a frame, and have not been
+recorded again since.
 
 Limits missed
 -------------

@@ -130,7 +130,7 @@ Ports
    * - OUT
      - output
      - analog
-     - DDS output, VREF plus the photo-response, valid from cycle 84 to cycle 96, drives up to 500 fF
+     - DDS output, VREF plus the photo-response, valid from cycle 88 to cycle 96, drives up to 500 fF
 
 The sequencer's own ports are CLK (20 MHz), RST_N (asynchronous, active low)
 and the controls above, registered on the rising clock edge.
@@ -253,8 +253,9 @@ within about 100 ns, the column line comes down from VDDA once TX rises and
 settles on the signal level before SHS falls at cycle 20 (the
 ``wake_settling`` row below), and the row is done, with OUT held, HOLD
 released and the column parked again, before cycle 100 (``row_time``). OUT is
-valid for a converter from SHR's second fall (cycle 84) until HOLD falls
-(cycle 96). After HOLD falls OUT goes to VSS.
+valid for a converter from cycle 88 until HOLD falls (cycle 96). It settles
+after SHR falls at cycle 84 and TX and SEL fall at cycle 86. After HOLD falls
+OUT goes to VSS.
 
 You must run the settle row after every reset or supply start. It charges
 VBP and VCN through the filters' bypass and lands them with its landing
@@ -454,7 +455,7 @@ A read of about 400 mV from power-down at 70 C. The column line leaves its
 parked level at VDDA when TX rises, settles to the signal level, falls to the
 reset level while RST is high, and parks again when TX falls. OUT starts at
 VREF when HOLD rises, follows the photo-response once S1 closes at cycle 60
-and is held from cycle 84.
+and settles on its held level by cycle 88.
 
 .. image:: offset.png
 

@@ -1057,6 +1057,20 @@ leaves, so the replica was left as it was. The freeze spread stays in
 ``signoff/pending``. The 30-sample noise runs at ss_cold at 70 C and 0 C were
 not made on the committed column.
 
+The power bench measured a pixel that was never released
+---------------------------------------------------------
+
+The ``power`` bench measured the first read of row 0 after the settle row.
+That pixel had never been released, so its photodiode sat below V*, M1 was
+off, and the column line stayed at VDDA from TX's rise until RST at cycle 22.
+For that part of the row the shared load carried no current, and the bench
+gave 88.9 uW at tt, less than any read in a frame draws. The bench now resets
+and releases row 0 in a first row and measures the second row, 100 us later,
+with the power-down window moved by the same 100 us. At tt the measured row
+reads 104.9 uW and the first row, the old case, 88.9 uW (``signoff sim
+signoff/tomlux.toml power --corner tt``, extracted core with the row drivers
+and column bias as schematics), within the 120 uW limit.
+
 The build's own Python environment
 ----------------------------------
 

@@ -6,8 +6,9 @@ only the requirements and the plan. Each finding below is a failing case that
 the review worked by hand, with the fix taken into the design and the bench or
 run that covers it. A second set of cases (S1 to S3) came later from reading the
 plan and the specification, without simulation. R15 to R23 came from the
-first transistor cut's figures, and R24 to R26 from a review of the drawn
-column's mode changes whose cases were simulated on its extraction.
+first transistor cut's figures, R24 to R26 from a review of the drawn
+column's mode changes whose cases were simulated on its extraction, and R27
+from a check of the datasheet's figures against the extracted column.
 
 The last column says whether the covering bench exists and runs in the sign-off
 now, or what it still waits for. Figures live in the README's results table.
@@ -273,3 +274,9 @@ now, or what it still waits for. Figures live in the README's results table.
        release replica's mismatch").
      - ``noise`` bench prints ``freeze_ns`` and ``freeze_before_end``. Open,
        in ``signoff/pending``.
+   * - R27
+     - Active power came from a read of a never-released pixel, whose load is
+       off until RST.
+     - Understates active_power by over a tenth
+     - The bench releases row 0 one row before the measured row.
+     - ``power`` bench, in CI.
