@@ -273,7 +273,10 @@ The sign-off's own table calls these figures "on the schematic", because two
 blocks are still schematics. The model row compares the real-number model
 with the same extracted column at the same corner. The sequencer rows come
 from RTL simulation in Icarus and from the OpenROAD flow, which have no
-process corner of their own.
+process corner of their own. The active_power and powerdown_current rows
+come from the ``.ci/run`` of commit 622ec91 in a clean clone, which also ended
+in SIGNOFF PASS. Its ``power`` bench measures a read of a pixel released in
+the row before, as every read in a frame is.
 
 .. list-table::
    :header-rows: 1
@@ -322,16 +325,16 @@ process corner of their own.
      - extracted, ``wake``
    * - active_power (uW)
      - at most 120 at tt
-     - 88.9
-     - 82.4 (printed)
-     - 96.0 (printed)
-     - extracted, ``power``
+     - 104.9
+     - 97.5 (printed)
+     - 112.7 (printed)
+     - extracted, ``power``, commit 622ec91
    * - powerdown_current (nA)
      - at most 100
-     - 0.52
-     - 0.50
-     - 2.25
-     - extracted, ``power``
+     - 0.35
+     - 0.27
+     - 2.11
+     - extracted, ``power``, commit 622ec91
    * - ctia_phase_margin (deg)
      - at least 60
      - 96.6

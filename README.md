@@ -31,7 +31,10 @@ The pixel, the column load and the DDS stage are drawn in Magic
 (`layout/*.tcl`) and every bench of the column simulates their extraction;
 the row drivers and the column bias are schematics. The figures below come
 from `signoff run signoff/tomlux.toml` on the extraction, in the `.ci/run` of
-commit 2188b8a in a clean clone, which ended in SIGNOFF PASS, before the bias filters moved to one share a frame. The `.ci/run` of commit 6ed2838, after that change, also ended in SIGNOFF PASS for all four configurations; its figures were not copied into this table. The worst corner is given. The sign-off's own
+commit 2188b8a in a clean clone, which ended in SIGNOFF PASS, before the bias filters moved to one share a frame. The `.ci/run` of commit 6ed2838, after that change, also ended in SIGNOFF PASS for all four configurations; its figures were not copied into this table. The active_power and
+powerdown_current rows come from the `.ci/run` of commit 622ec91 in a clean
+clone, which ended in SIGNOFF PASS, whose `power` bench reads a pixel released
+in the row before, as every read in a frame does. The worst corner is given. The sign-off's own
 table calls these figures "on the schematic", because the row drivers and the
 column bias are still schematics.
 
@@ -43,8 +46,8 @@ column bias are still schematics.
 | dds_offset_sigma | at most 3 mV | 2.20 mV | ff_hot, sigma of 30 samples | met |
 | wake_settling | at most 1000 ns | 856.3 ns | ss_cold temp=70 | met |
 | row_time | at most 5000 ns | 4819.5 ns | ss_cold | met |
-| active_power | at most 120 uW | 88.9 uW | tt | met |
-| powerdown_current | at most 100 nA | 2.25 nA | ff_hot | met |
+| active_power | at most 120 uW | 104.9 uW | tt, commit 622ec91 | met |
+| powerdown_current | at most 100 nA | 2.11 nA | ff_hot, commit 622ec91 | met |
 | ctia_phase_margin | at least 60 deg | 94.3 deg | ff_hot | met |
 | dds_phase_margin | at least 60 deg | 73.5 deg | ss_cold | met |
 | frame_signal | at least 281 mV | 666.9 mV | tt | met |
