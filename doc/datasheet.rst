@@ -275,8 +275,9 @@ with the same extracted column at the same corner. The sequencer rows come
 from RTL simulation in Icarus and from the OpenROAD flow, which have no
 process corner of their own. The active_power and powerdown_current rows
 come from the ``.ci/run`` of commit 622ec91 in a clean clone, which also ended
-in SIGNOFF PASS. Its ``power`` bench measures a read of a pixel released in
-the row before, as every read in a frame is.
+in SIGNOFF PASS. Its ``power`` bench releases row 0 in a first row and
+measures the second, so that the measured read, like every read in a frame,
+is of a released pixel.
 
 .. list-table::
    :header-rows: 1

@@ -33,8 +33,9 @@ the row drivers and the column bias are schematics. The figures below come
 from `signoff run signoff/tomlux.toml` on the extraction, in the `.ci/run` of
 commit 2188b8a in a clean clone, which ended in SIGNOFF PASS, before the bias filters moved to one share a frame. The `.ci/run` of commit 6ed2838, after that change, also ended in SIGNOFF PASS for all four configurations; its figures were not copied into this table. The active_power and
 powerdown_current rows come from the `.ci/run` of commit 622ec91 in a clean
-clone, which ended in SIGNOFF PASS, whose `power` bench reads a pixel released
-in the row before, as every read in a frame does. The worst corner is given. The sign-off's own
+clone, which ended in SIGNOFF PASS. Its `power` bench releases row 0 in a first
+row and measures the second, so that the measured read, like every read in a
+frame, is of a released pixel. The worst corner is given. The sign-off's own
 table calls these figures "on the schematic", because the row drivers and the
 column bias are still schematics.
 
